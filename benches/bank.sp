@@ -1,0 +1,114 @@
+* bank: row-select recovery of the 16 column sinks, whole macro at code 32
+
+.param tedge=2n tfall=300n trise=1000n tstop=1600n
+
+* the levels above the listed cells
+.include cells/screenbias.spice
+.include cells/sb_bank.spice
+
+* supplies
+vsup vdd 0 {vdd}
+vpixel vpix 0 {vpix}
+
+* trim code 32 and nominal range, each pin through 1k
+vhigh high 0 {vdd}
+rt5 high t5 1k
+rt4 t4 0 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+rr0 r0 0 1k
+rr1 r1 0 1k
+
+xdut vdd 0 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
++ t0 t1 t2 t3 t4 t5 r0 r1 screenbias
+
+* two pixel rows on each column, and the column wire
+.subckt pixel_column col rsa rsb fda fdb vpix
+xfollower_a vpix fda source_a 0 sg13_hv_nmos w=2u l=0.5u
+xselect_a source_a rsa col 0 sg13_hv_nmos w=2u l=0.5u
+xfollower_b vpix fdb source_b 0 sg13_hv_nmos w=2u l=0.5u
+xselect_b source_b rsb col 0 sg13_hv_nmos w=2u l=0.5u
+xwire col 0 cap_cmim w=25.8u l=25.8u
+.ends pixel_column
+
+* floating-diffusion levels, found below
+vfda fda 0 2.0
+vfdb fdb 0 1.5
+
+* row selects: A on, then B from tfall, then A again from trise; 2 ns edges, break before make
+vsela sela 0 pwl(0 {vpix} {tfall} {vpix} {tfall+tedge} 0 {trise+tedge} 0 {trise+2*tedge} {vpix})
+vselb selb 0 pwl(0 0 {tfall+tedge} 0 {tfall+2*tedge} {vpix} {trise} {vpix} {trise+tedge} 0)
+voffa sela_drive sela 0
+voffb selb_drive selb 0
+rsela sela_drive rsa 200
+rselb selb_drive rsb 200
+
+xcolumn0 wire0 rsa rsb fda fdb vpix pixel_column
+xcolumn1 wire1 rsa rsb fda fdb vpix pixel_column
+xcolumn2 wire2 rsa rsb fda fdb vpix pixel_column
+xcolumn3 wire3 rsa rsb fda fdb vpix pixel_column
+xcolumn4 wire4 rsa rsb fda fdb vpix pixel_column
+xcolumn5 wire5 rsa rsb fda fdb vpix pixel_column
+xcolumn6 wire6 rsa rsb fda fdb vpix pixel_column
+xcolumn7 wire7 rsa rsb fda fdb vpix pixel_column
+xcolumn8 wire8 rsa rsb fda fdb vpix pixel_column
+xcolumn9 wire9 rsa rsb fda fdb vpix pixel_column
+xcolumn10 wire10 rsa rsb fda fdb vpix pixel_column
+xcolumn11 wire11 rsa rsb fda fdb vpix pixel_column
+xcolumn12 wire12 rsa rsb fda fdb vpix pixel_column
+xcolumn13 wire13 rsa rsb fda fdb vpix pixel_column
+xcolumn14 wire14 rsa rsb fda fdb vpix pixel_column
+xcolumn15 wire15 rsa rsb fda fdb vpix pixel_column
+
+* ammeters, current into each sink
+vm0 wire0 col0 0
+vm1 wire1 col1 0
+vm2 wire2 col2 0
+vm3 wire3 col3 0
+vm4 wire4 col4 0
+vm5 wire5 col5 0
+vm6 wire6 col6 0
+vm7 wire7 col7 0
+vm8 wire8 col8 0
+vm9 wire9 col9 0
+vm10 wire10 col10 0
+vm11 wire11 col11 0
+vm12 wire12 col12 0
+vm13 wire13 col13 0
+vm14 wire14 col14 0
+vm15 wire15 col15 0
+
+.control
+* floating-diffusion search: row A alone to 0.90 V, then row B alone to 0.45 V
+set level = 2.0
+repeat 6
+  alter vfda dc = $level
+  op
+  let next = $level + (0.9 - v(wire0)) / 0.8
+  set level = "$&next"
+end
+alter vfda dc = $level
+echo "fd_a_v = $level"
+
+alter voffa dc = -4
+alter voffb dc = 4
+set level = 1.5
+repeat 6
+  alter vfdb dc = $level
+  op
+  let next = $level + (0.45 - v(wire0)) / 0.8
+  set level = "$&next"
+end
+alter vfdb dc = $level
+echo "fd_b_v = $level"
+alter voffa dc = 0
+alter voffb dc = 0
+
+tran 0.5n 1600n 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata bank.txt v(rsa) v(rsb) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8) i(vm9) i(vm10) i(vm11) i(vm12) i(vm13) i(vm14) i(vm15)
+.endc
+.end

@@ -1,0 +1,103 @@
+"""Figures of the screenbias benches, from the records that their decks leave in SIGNOFF_DIR.
+
+Usage: python3 benches/post.py BENCH, with BENCH one of bank, match, rout, power, loop, startup.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.loop import loop_gain, phase_margin  # noqa: E402
+from measure.records import RecordError, columns_like, read_table  # noqa: E402
+from measure.settle import recovery  # noqa: E402
+from measure.spread import CURRENT_WINDOW, matching, output_resistance  # noqa: E402
+from measure.startup import startup  # noqa: E402
+
+COLUMNS = 16
+
+
+def sinks(table):
+    currents = columns_like(table, "i(vm")
+    if len(currents) != COLUMNS:
+        raise RecordError(f"the record has {len(currents)} sink currents, not {COLUMNS}")
+    return currents
+
+
+def bank(folder):
+    table = read_table(folder / "bank.txt")
+    return recovery(table["time"], table["v(rsa)"], table["v(rsb)"], sinks(table))
+
+
+def match(folder):
+    table = read_table(folder / "match.txt")
+    return matching([values[0] for _, values in sinks(table)])
+
+
+def rout(folder):
+    table = read_table(folder / "rout.txt")
+    sweep = table["v-sweep"]
+    if not (np.isclose(sweep[0], 0.45) and np.isclose(sweep[-1], 0.9)):
+        raise RecordError("the column sweep does not run from 0.45 to 0.9 V")
+    currents = sinks(table)
+    return output_resistance([values[0] for _, values in currents], [values[-1] for _, values in currents])
+
+
+def power(folder):
+    table = read_table(folder / "power.txt")
+    time = table["time"]
+    window = time >= 1e-6
+    if time[-1] < 4e-6 or window.sum() < 3:
+        raise RecordError("the idle run is shorter than 4 us")
+    mean = sum(values[window].mean() for _, values in sinks(table)) / COLUMNS
+    if not CURRENT_WINDOW[0] <= mean <= CURRENT_WINDOW[1]:
+        raise RecordError(f"bank mean {mean * 1e6:.3f} uA lies outside 2 to 12 uA, so the macro is not running")
+    supply = -table["i(vsup)"][window]
+    idle = np.trapezoid(supply, time[window]) / (time[window][-1] - time[window][0])
+    return {"idd_ua": idle * 1e6, "mean_ua": mean * 1e6}
+
+
+def loop(folder):
+    voltage = read_table(folder / "loop_voltage.txt")
+    current = read_table(folder / "loop_current.txt")
+    frequency = voltage["frequency"]
+    if not np.allclose(frequency, current["frequency"]):
+        raise RecordError("the two injections were swept over different frequencies")
+    drive = voltage["va_re"] + 1j * voltage["va_im"]
+    load = voltage["vb_re"] + 1j * voltage["vb_im"]
+    through = current["i_re"] + 1j * current["i_im"]
+    tv = -drive / load
+    ti = -through / (through + 1)
+    return phase_margin(frequency, loop_gain(tv, ti))
+
+
+def start(folder):
+    table = read_table(folder / "startup.txt")
+    live = read_table(folder / "startup_op.txt")
+    reference = [values[0] for _, values in sinks(live)]
+    return startup(table["time"], table["v(vdd)"], sinks(table), reference)
+
+
+BENCHES = {"bank": bank, "match": match, "rout": rout, "power": power, "loop": loop, "startup": start}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = BENCHES[argv[1]](folder)
+    except (RecordError, KeyError) as error:
+        print(f"{argv[1]}: {error!r}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

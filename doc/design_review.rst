@@ -1,0 +1,100 @@
+Design review
+=============
+
+The architecture was reviewed before design work by readers who had only the specification and the
+architecture. Each finding below is a case that breaks the architecture as first proposed, with the
+fix that went into the design and the bench or run that covers it. A second set of cases (S1 to S4)
+came from a later reading.
+Figures are from the schematic unless a line says otherwise, and each names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 38
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result so far
+   * - R1
+     - Iu taken straight from a beta multiplier moves with rppd (234 to 286 ohm/sq) and K', a ratio of
+       1.22 to 1.38, while the trim range and LSB rows allow only 1.205.
+     - high
+     - The beta multiplier biases the OTA only. A Vgs/rppd stage feeds the DAC, because Vt and rppd
+       rise together at the slow corner.
+     - ``make ref`` at the three corners, 27 C and 1.2 V: I_p ratio 1.012 (target 1.12). Trim bench
+       at tt with two samples: code 0 at 3.54 to 3.59 uA, code 63 at 6.62 to 6.70 uA. The three-corner
+       ten-sample trim runs in CI.
+   * - R2
+     - The stack's saturation voltage, Gm/I and a 60 um2 sink cannot all hold at ff_1v32_85c.
+     - high
+     - The sink was sized by simulation rather than by the budget split (see
+       :doc:`notes/sink_sizing`). M1 is 16/2 um, M2 two 8/10 um halves in series, 192 um2 in all.
+     - ``make sink CORNER=ff_1v32_85c``: Vds - Vdsat of M1 is 55 mV at a 0.45 V column, Gm/I 6.0 per
+       V, Rout 4.9 Mohm. The rout row gives 1.5% at tt (limit 5%).
+   * - R3
+     - M1 and M2 draw their own Vt, so the stack's sigma exceeds Pelgrom on its total area.
+     - medium
+     - Simulation showed that M2 carries nearly all of the sensitivity (0.54% against 0.04% for M1 in
+       a 100 um2 sink), so M2 gets the area and M1 only what its gm needs.
+     - Match bench, ten samples at tt: 0.15 to 0.26% (limit 0.5%).
+   * - R4
+     - The phase-margin budget leaves out the right-half-plane zero gm6/Cc.
+     - medium
+     - An rppd Rz of 2.1 kohm (about 2.5/gm6) in series with a 15 pF MIM Cc.
+     - Loop bench (Tian's double injection, line opened at the OTA output): 86 deg at tt.
+   * - R5
+     - With W1 sized for matching, the column kick couples several mV onto the gate line.
+     - medium
+     - The OTA output stage drains the kick (Cline/gm6 about 20 ns). The bank bench prints the peak
+       error of each edge beside the settling time.
+     - Bank bench at tt: peak error 19.9% on the rising edge and 5.1% on the falling edge, settled in
+       46 ns and 100 ns.
+   * - R6
+     - On the 1 ms ramp the settling figure is negative, since the current settles before 1.08 V.
+     - high
+     - The start-up measure reports the time from the 1.08 V crossing to the last moment out of band,
+       or 0, and takes the final current at the end of a run that lasts at least 10 us past the ramp.
+     - ``tests/test_startup.py``: in band at the crossing gives 0, out of band until 3 us after gives
+       3.0 us, a run cut short fails. Start-up bench at tt: 0 us on the 1 ms ramp.
+   * - R7
+     - A gate line stuck at a rail passes the recovery, matching and start-up measures.
+     - medium
+     - Every measure refuses a final current outside 2 to 12 uA, and the match bench prints the mean.
+     - ``tests/test_settle.py`` and ``tests/test_spread.py`` refuse a flat 40 uA record. The planted
+       fault ``tests/faults/swapped_ota_inputs.patch`` is aimed at function_tt.
+   * - R8
+     - DAC units large enough for the LSB row raise the device count and CPU time.
+     - medium
+     - Units of three 2/10 um PMOS in series (0.41% sigma), 445 DAC devices. Each bench sets its
+       minutes and the start-up bench bounds its time step.
+     - One bank run at full count took 94 s of one core at tt. DAC block bench: worst carry 1.05%
+       and smallest step 0.86% over ten samples.
+   * - S1
+     - A reference that never starts leaves a steady leakage that the start-up measure takes as its
+       final value, so the row passes.
+     - high
+     - The start-up deck records the operating-point current at full supply first, and the measure
+       refuses a final current more than 5% away from it, as well as one outside 2 to 12 uA.
+     - ``tests/test_startup.py``: a dead record and a record 20% below the operating point fail.
+   * - S2
+     - Drawing the OTA and the bank as separate cells leaves their routing and their combined effect
+       out of every extracted run.
+     - medium
+     - The core is to be drawn as one cell holding the OTA, the replica, the bank and their routing,
+       with DRC, LVS, recovery, rout and phase margin run on its extracted netlist in one analog
+       configuration.
+     - Not built yet; listed in ``signoff/pending``.
+   * - S3
+     - With MOS and resistor corners crossed, Vgs/R moves by about 20%, beyond what the 6-bit DAC covers.
+     - high
+     - Range pins r0 and r1 switch taps on the reference's rppd string, and the trim routine moves the
+       range before the two-code trim when the interpolated code falls outside 0 to 63.
+     - By hand at 27 C and 1.2 V: mos ss with res bcs gives +30% at range 00 and nominal at r1 = 1,
+       mos ff with res wcs gives -24% at 00 and nominal at r0 = 1. ``tests/test_trim.py`` checks the
+       range step of the routine. Crossed-corner trim rows are listed in ``signoff/pending``.
+   * - S4
+     - A unit sigma of 0.8% leaves the 31 to 32 carry only 1.6 sigma from the LSB limit.
+     - medium
+     - N0 = 72, Iu about 49 nA and a unit sigma of 0.41%.
+     - DAC block bench over ten samples at tt: worst carry 1.05%, expected 3-sigma edge 1.07%.

@@ -1,0 +1,1 @@
+"""Measurements on screenbias simulation records."""

@@ -1,0 +1,70 @@
+"""Start-up of the column currents on a supply ramp.
+
+The final current is taken at the end of a run that lasts at least 10 us past the end of the ramp.
+We report the time from the supply reaching 1.08 V to the last moment that any sink lies outside a
+1% band around its final current, or 0 where every sink is already inside the band at that moment.
+"""
+
+import numpy as np
+
+from .records import RecordError
+
+CROSSING = 1.08
+BAND = 0.01
+TAIL = 10e-6
+FINAL_WINDOW = 1e-6
+CURRENT_WINDOW = (2e-6, 12e-6)
+LIVE_WINDOW = 0.05
+
+
+def ramp_end(time, supply):
+    """First time that the supply reaches 99.9% of its last value."""
+    reached = np.nonzero(supply >= 0.999 * supply[-1])[0]
+    return time[reached[0]]
+
+
+def settle_after_crossing(time, supply, current, live):
+    """Settling of one sink, in seconds after the supply crosses 1.08 V.
+
+    live is the sink current that an operating point at full supply gives at the same corner. A final
+    current more than 5% away from it, or outside 2 to 12 uA, is refused: a reference that never
+    started also sits still at the end of the run."""
+    if supply.max() < CROSSING:
+        raise RecordError("the supply never reaches 1.08 V")
+    end = ramp_end(time, supply)
+    if time[-1] - end < TAIL:
+        raise RecordError(f"the run ends {(time[-1] - end) * 1e6:.2f} us after the ramp, short of 10 us")
+    tail = time >= time[-1] - FINAL_WINDOW
+    if tail.sum() < 3:
+        raise RecordError("the last microsecond of the run holds fewer than three points")
+    final = np.trapezoid(current[tail], time[tail]) / (time[tail][-1] - time[tail][0])
+    if not CURRENT_WINDOW[0] <= final <= CURRENT_WINDOW[1]:
+        raise RecordError(f"final current {final * 1e6:.3f} uA lies outside 2 to 12 uA")
+    if not live > 0 or abs(final - live) > LIVE_WINDOW * live:
+        raise RecordError(f"final current {final * 1e6:.3f} uA is not the operating point's {live * 1e6:.3f} uA")
+    index = np.nonzero(supply >= CROSSING)[0][0]
+    if index > 0:
+        # interpolate the crossing
+        v0, v1 = supply[index - 1], supply[index]
+        crossing = time[index - 1] + (time[index] - time[index - 1]) * (CROSSING - v0) / (v1 - v0)
+    else:
+        crossing = time[0]
+    after = time >= crossing
+    outside = np.nonzero(np.abs(current[after] - final) > BAND * final)[0]
+    if outside.size == 0:
+        return 0.0
+    return float(time[after][outside[-1]] - crossing)
+
+
+def startup(time, supply, currents, live):
+    """Worst settling over all sinks, in us. currents: list of (name, values); live: the matching list of
+    operating-point currents."""
+    if not currents or len(currents) != len(live):
+        raise RecordError("the record and the operating point name different sinks")
+    worst = 0.0
+    for (name, values), reference in zip(currents, live):
+        try:
+            worst = max(worst, settle_after_crossing(time, supply, values, reference))
+        except RecordError as error:
+            raise RecordError(f"{name}: {error}") from error
+    return {"settle_us": worst * 1e6}
