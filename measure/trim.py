@@ -1,8 +1,9 @@
 """The tester's trim of the bank mean to 5.0 uA.
 
 A tester reads the bank mean (the summed column current over 16) at two codes, interpolates the code
-that gives 5.0 uA, writes it and reads again. Where the interpolated code falls outside 0 to 63, it
-first moves the coarse range of the reference (r0 raises, r1 lowers the current by about 15%).
+that gives 5.0 uA, writes it and reads again. Where the interpolated code falls far from mid-code, it
+also tries the coarse range of the reference that moves the current the right way (r0 raises it by
+about 30%, r1 lowers it by about 23%).
 """
 
 from .records import RecordError
@@ -22,18 +23,21 @@ def interpolate(code_a, mean_a, code_b, mean_b, target=TARGET):
 
 
 def trim(read, target=TARGET):
-    """Trim with read(code, range_name) -> bank mean in A. Returns (code, range_name, mean)."""
-    range_name = "nominal"
-    for _ in range(2):
-        estimate = interpolate(FIRST, read(FIRST, range_name), SECOND, read(SECOND, range_name), target)
-        if estimate > CODES - 1 + 0.5 and range_name != "raise":
-            range_name = "raise" if range_name == "nominal" else "nominal"
-            continue
-        if estimate < -0.5 and range_name != "lower":
-            range_name = "lower" if range_name == "nominal" else "nominal"
-            continue
-        break
-    code = min(CODES - 1, max(0, round(estimate)))
+    """Trim with read(code, range_name) -> bank mean in A. Returns (code, range_name, mean).
+
+    The nominal range is kept while its interpolated code lies in the middle half of the DAC (16 to
+    47). Otherwise the range that moves the current the right way is read too, and the range whose
+    code lies nearer the middle is taken, so the trim keeps its reach both ways."""
+    middle = (CODES - 1) / 2
+    estimates = {"nominal": interpolate(FIRST, read(FIRST, "nominal"), SECOND, read(SECOND, "nominal"), target)}
+    if not FIRST <= estimates["nominal"] <= SECOND - 1:
+        other = "raise" if estimates["nominal"] > middle else "lower"
+        estimates[other] = interpolate(FIRST, read(FIRST, other), SECOND, read(SECOND, other), target)
+    usable = {name: code for name, code in estimates.items() if -0.5 <= code <= CODES - 0.5}
+    if not usable:
+        raise RecordError(f"no range reaches {target * 1e6:.2f} uA: interpolated codes {estimates}")
+    range_name = min(usable, key=lambda name: abs(usable[name] - middle))
+    code = min(CODES - 1, max(0, round(usable[range_name])))
 
     # verify, and step one code toward the target while that helps
     mean = read(code, range_name)

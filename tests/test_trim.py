@@ -21,14 +21,30 @@ def test_verify_steps_to_the_better_neighbour():
     assert mean == pytest.approx(3.5e-6 + 50e-9 * 29)
 
 
+SCALE = {"nominal": 1.0, "raise": 1.31, "lower": 0.77}
+
+
 def test_range_moves_when_the_code_would_leave_the_dac():
-    def read(code, range_name):
-        scale = {"nominal": 1.0, "raise": 1.15, "lower": 0.85}[range_name]
-        return scale * (2.3e-6 + 38e-9 * code)
+    read = lambda code, range_name: SCALE[range_name] * (2.3e-6 + 38e-9 * code)
     code, range_name, mean = trim(read)
     assert range_name == "raise"
     assert 0 <= code <= 63
     assert mean == pytest.approx(5.0e-6, abs=30e-9)
+
+
+@pytest.mark.parametrize("factor, expected", [(1.30, "lower"), (0.76, "raise"), (1.05, "nominal")])
+def test_range_taken_where_the_code_lies_nearer_mid_code(factor, expected):
+    # a part whose code-32 current is 30% high still trims in range at code 5, but loses its reach
+    read = lambda code, range_name: SCALE[range_name] * factor * (3.5e-6 + 49e-9 * code)
+    code, range_name, mean = trim(read)
+    assert range_name == expected
+    assert 16 <= code <= 47
+    assert mean == pytest.approx(5.0e-6, abs=40e-9)
+
+
+def test_no_range_that_reaches_fails():
+    with pytest.raises(RecordError, match="no range"):
+        trim(lambda code, range_name: 20e-6 + 49e-9 * code)
 
 
 def test_known_linearity():
