@@ -22,54 +22,58 @@ Figures are from the schematic unless a line says otherwise, and each names the 
      - high
      - The beta multiplier biases the OTA only. A Vgs/rppd stage feeds the DAC, because Vt and rppd
        rise together at the slow corner.
-     - ``make ref`` at the three corners, 27 C and 1.2 V: I_p ratio 1.012 (target 1.12). Trim bench
-       at tt with two samples: code 0 at 3.54 to 3.59 uA, code 63 at 6.62 to 6.70 uA. The three-corner
-       ten-sample trim runs in CI.
+     - Reference block bench at the three corners, 27 C and 1.2 V: I_p of 2.450, 2.477 and 2.435 uA,
+       a ratio of 1.017 (target 1.12). CI trim bench, ten samples at each corner: code 0 at most
+       3.656 uA, code 63 at least 6.596 uA, largest step 1.114%.
    * - R2
      - The stack's saturation voltage, Gm/I and a 60 um2 sink cannot all hold at ff_1v32_85c.
      - high
      - The sink was sized by simulation rather than by the budget split (see
        :doc:`notes/sink_sizing`). M1 is 16/2 um, M2 two 8/10 um halves in series, 192 um2 in all.
      - ``make sink CORNER=ff_1v32_85c``: Vds - Vdsat of M1 is 55 mV at a 0.45 V column, Gm/I 6.0 per
-       V, Rout 4.9 Mohm. The rout row gives 1.5% at tt (limit 5%).
+       V, Rout 4.9 Mohm. CI rout bench: 1.74% worst, at ss_1v08_m20c (limit 5%).
    * - R3
      - M1 and M2 draw their own Vt, so the stack's sigma exceeds Pelgrom on its total area.
      - medium
      - Simulation showed that M2 carries nearly all of the sensitivity (0.54% against 0.04% for M1 in
        a 100 um2 sink), so M2 gets the area and M1 only what its gm needs.
-     - Match bench, ten samples at tt: 0.15 to 0.26% (limit 0.5%).
+     - CI match bench, ten samples at tt: 0.19 to 0.27% (limit 0.5%).
    * - R4
      - The phase-margin budget leaves out the right-half-plane zero gm6/Cc.
      - medium
      - An rppd Rz of 2.1 kohm (about 2.5/gm6) in series with a 15 pF MIM Cc.
-     - Loop bench (Tian's double injection, line opened at the OTA output): 86 deg at tt.
+     - CI loop bench (Tian's double injection, line opened at the OTA output): 84.0 to 87.4 deg over
+       the five corners.
    * - R5
      - With W1 sized for matching, the column kick couples several mV onto the gate line.
      - medium
      - The OTA output stage drains the kick (Cline/gm6 about 20 ns). The bank bench prints the peak
        error of each edge beside the settling time.
-     - Bank bench at tt: peak error 19.9% on the rising edge and 5.1% on the falling edge, settled in
-       46 ns and 100 ns.
+     - CI bank bench: peak error 18.8 to 21.7% on the rising edge and 5.1 to 6.2% on the falling edge
+       at the three paired corners, settled in 46 to 49 ns and 100 to 104 ns. Recovery on the
+       extracted core is still open.
    * - R6
      - On the 1 ms ramp the settling figure is negative, since the current settles before 1.08 V.
      - high
      - The start-up measure reports the time from the 1.08 V crossing to the last moment out of band,
        or 0, and takes the final current at the end of a run that lasts at least 10 us past the ramp.
      - ``tests/test_startup.py``: in band at the crossing gives 0, out of band until 3 us after gives
-       3.0 us, a run cut short fails. Start-up bench at tt: 0 us on the 1 ms ramp.
+       3.0 us, a run cut short fails. CI start-up bench: 0 on the 1 ms ramp at every corner, and at
+       most 2.07 us on the 1 us ramp (see :doc:`notes/startup_gate_line` for the first cut's 17.5 us).
    * - R7
      - A gate line stuck at a rail passes the recovery, matching and start-up measures.
      - medium
      - Every measure refuses a final current outside 2 to 12 uA, and the match bench prints the mean.
      - ``tests/test_settle.py`` and ``tests/test_spread.py`` refuse a flat 40 uA record. The planted
-       fault ``tests/faults/swapped_ota_inputs.patch`` is aimed at function_tt.
+       fault ``tests/faults/swapped_ota_inputs.patch`` drives the line to a rail (35 uA per sink), and
+       function_tt reads 699 ns on it.
    * - R8
      - DAC units large enough for the LSB row raise the device count and CPU time.
      - medium
-     - Units of three 2/10 um PMOS in series (0.41% sigma), 445 DAC devices. Each bench sets its
+     - Units of three 0.5/10 um PMOS in series (0.64% sigma), 448 DAC devices. Each bench sets its
        minutes and the start-up bench bounds its time step.
-     - One bank run at full count took 94 s of one core at tt. DAC block bench: worst carry 1.05%
-       and smallest step 0.86% over ten samples.
+     - One bank run at full count takes 46 s of one core at tt, and the whole CI sign-off about
+       16 minutes on 8 cores.
    * - S1
      - A reference that never starts leaves a steady leakage that the start-up measure takes as its
        final value, so the row passes.
@@ -88,13 +92,17 @@ Figures are from the schematic unless a line says otherwise, and each names the 
    * - S3
      - With MOS and resistor corners crossed, Vgs/R moves by about 20%, beyond what the 6-bit DAC covers.
      - high
-     - Range pins r0 and r1 switch taps on the reference's rppd string, and the trim routine moves the
-       range before the two-code trim when the interpolated code falls outside 0 to 63.
-     - By hand at 27 C and 1.2 V: mos ss with res bcs gives +30% at range 00 and nominal at r1 = 1,
-       mos ff with res wcs gives -24% at 00 and nominal at r0 = 1. ``tests/test_trim.py`` checks the
-       range step of the routine. Crossed-corner trim rows are listed in ``signoff/pending``.
+     - Range pins r0 and r1 switch taps on the reference's rppd string (+31% and -23%). Where the
+       interpolated code falls outside the middle half of the DAC, the trim routine also reads the
+       range that moves the current the right way and keeps the range whose code lies nearer 32.
+     - Reference block runs at 27 C and 1.2 V: mos ss with res bcs gives +31% at range 00 and +0.7%
+       with r1, mos ff with res wcs gives -24% at 00 and -0.7% with r0. ``tests/test_trim.py`` checks
+       the routine's choice of range. Five trim rows of the project's own run at the two crossed corners
+       in CI, three samples each: code 0 at most 3.608 uA, code 63 at least 6.586 uA, largest step
+       1.030%.
    * - S4
      - A unit sigma of 0.8% leaves the 31 to 32 carry only 1.6 sigma from the LSB limit.
      - medium
-     - N0 = 72, Iu about 49 nA and a unit sigma of 0.41%.
-     - DAC block bench over ten samples at tt: worst carry 1.05%, expected 3-sigma edge 1.07%.
+     - N0 = 72 and Iu about 49 nA. The unit sigma is 0.64%, which keeps a nominal 1.0% carry three
+       sigma inside the limit (see :doc:`notes/dac_unit_width`).
+     - CI trim bench, ten samples at each of three corners: largest step 1.114%, smallest 0.899%.

@@ -3,6 +3,10 @@
 The bench switches the column between two rows (A at 0.90 V, B at 0.45 V). For every edge and every
 sink we take the final current as the mean of the last 100 ns of the phase that the edge starts, and
 report the last time that the current lies outside a 1% band around it, counted from the edge.
+
+A final current outside 2 to 12 uA is no settled state (a dead bank, or a gate line at a rail), so
+such a sink is refused: it counts as never settled, and its settling time is the whole phase, which
+is all that the record can say of it.
 """
 
 import numpy as np
@@ -46,20 +50,25 @@ def phases(time, select_a, select_b):
 
 
 def settle_one(time, current, start, stop):
-    """Settling of one current over [start, stop]: (settle time from start, peak error as a share, final)."""
+    """Settling of one current over [start, stop].
+
+    Returns (settle time from start, peak error as a share of the final current, refused). A refused
+    current never reached a final value inside 2 to 12 uA, and its settle time is stop - start."""
     inside = (time >= start) & (time < stop)
     final_part = (time >= stop - FINAL_WINDOW) & inside
     if stop - start < 2 * FINAL_WINDOW or final_part.sum() < 3:
         raise RecordError(f"the phase from {start * 1e9:.1f} ns is too short to give a final value")
     window_time = time[final_part]
     final = np.trapezoid(current[final_part], window_time) / (window_time[-1] - window_time[0])
-    if not CURRENT_WINDOW[0] <= final <= CURRENT_WINDOW[1]:
-        raise RecordError(f"final current {final * 1e6:.3f} uA lies outside 2 to 12 uA")
+    if not final > 0:
+        return float(stop - start), float("inf"), True
     error = np.abs(current[inside] - final) / final
+    if not CURRENT_WINDOW[0] <= final <= CURRENT_WINDOW[1]:
+        return float(stop - start), float(error.max()), True
     t = time[inside]
     out = np.nonzero(error > BAND)[0]
     if out.size == 0:
-        return 0.0, float(error.max()), final
+        return 0.0, float(error.max()), False
     last = out[-1]
     if last + 1 < t.size:
         # interpolate the re-entry into the band
@@ -67,7 +76,7 @@ def settle_one(time, current, start, stop):
         t_exit = t[last] + (t[last + 1] - t[last]) * (e0 - BAND) / (e0 - e1)
     else:
         t_exit = t[last]
-    return float(t_exit - start), float(error.max()), final
+    return float(t_exit - start), float(error.max()), False
 
 
 def recovery(time, select_a, select_b, currents):
@@ -75,7 +84,8 @@ def recovery(time, select_a, select_b, currents):
 
     currents: list of (name, values). Returns a dict with settle_ns (worst of all), and per
     direction: settle_rise_ns, settle_fall_ns, peak_rise_pct, peak_fall_pct. A rise is the edge
-    to row A (the column goes up to 0.90 V), a fall the edge to row B."""
+    to row A (the column goes up to 0.90 V), a fall the edge to row B. refused_sinks counts the
+    sinks whose final current lay outside 2 to 12 uA after some edge."""
     if not currents:
         raise RecordError("no sink currents in the record")
     edges = phases(time, select_a, select_b)
@@ -84,14 +94,18 @@ def recovery(time, select_a, select_b, currents):
     # a phase ends a little before the next edge, which can disturb the sinks as it begins
     stops = [start - EDGE_GUARD for start, _ in edges[1:]] + [time[-1]]
     result = {"settle_rise_ns": 0.0, "settle_fall_ns": 0.0, "peak_rise_pct": 0.0, "peak_fall_pct": 0.0}
+    refused = set()
     for (start, row), stop in zip(edges, stops):
         direction = "rise" if row == "A" else "fall"
         for name, values in currents:
             try:
-                settle, peak, _ = settle_one(time, values, start, stop)
+                settle, peak, dead = settle_one(time, values, start, stop)
             except RecordError as error:
                 raise RecordError(f"{name}, edge at {start * 1e9:.1f} ns: {error}") from error
+            if dead:
+                refused.add(name)
             result[f"settle_{direction}_ns"] = max(result[f"settle_{direction}_ns"], settle * 1e9)
             result[f"peak_{direction}_pct"] = max(result[f"peak_{direction}_pct"], peak * 100)
     result["settle_ns"] = max(result["settle_rise_ns"], result["settle_fall_ns"])
+    result["refused_sinks"] = len(refused)
     return result

@@ -3,6 +3,10 @@
 The final current is taken at the end of a run that lasts at least 10 us past the end of the ramp.
 We report the time from the supply reaching 1.08 V to the last moment that any sink lies outside a
 1% band around its final current, or 0 where every sink is already inside the band at that moment.
+
+A final current outside 2 to 12 uA, or more than 5% away from the operating point at full supply, is
+refused: the sink never reached its live state, so it counts as settling over the whole record after
+the crossing.
 """
 
 import numpy as np
@@ -24,11 +28,11 @@ def ramp_end(time, supply):
 
 
 def settle_after_crossing(time, supply, current, live):
-    """Settling of one sink, in seconds after the supply crosses 1.08 V.
+    """Settling of one sink, in seconds after the supply crosses 1.08 V, and whether it was refused.
 
-    live is the sink current that an operating point at full supply gives at the same corner. A final
-    current more than 5% away from it, or outside 2 to 12 uA, is refused: a reference that never
-    started also sits still at the end of the run."""
+    live is the sink current that an operating point at full supply gives at the same corner. A
+    reference that never started also sits still at the end of the run, so its final current must be
+    near the live one and inside 2 to 12 uA."""
     if supply.max() < CROSSING:
         raise RecordError("the supply never reaches 1.08 V")
     end = ramp_end(time, supply)
@@ -37,11 +41,9 @@ def settle_after_crossing(time, supply, current, live):
     tail = time >= time[-1] - FINAL_WINDOW
     if tail.sum() < 3:
         raise RecordError("the last microsecond of the run holds fewer than three points")
+    if not live > 0:
+        raise RecordError(f"the operating point gives {live * 1e6:.3f} uA, so it is not the live state")
     final = np.trapezoid(current[tail], time[tail]) / (time[tail][-1] - time[tail][0])
-    if not CURRENT_WINDOW[0] <= final <= CURRENT_WINDOW[1]:
-        raise RecordError(f"final current {final * 1e6:.3f} uA lies outside 2 to 12 uA")
-    if not live > 0 or abs(final - live) > LIVE_WINDOW * live:
-        raise RecordError(f"final current {final * 1e6:.3f} uA is not the operating point's {live * 1e6:.3f} uA")
     index = np.nonzero(supply >= CROSSING)[0][0]
     if index > 0:
         # interpolate the crossing
@@ -49,22 +51,26 @@ def settle_after_crossing(time, supply, current, live):
         crossing = time[index - 1] + (time[index] - time[index - 1]) * (CROSSING - v0) / (v1 - v0)
     else:
         crossing = time[0]
+    if not CURRENT_WINDOW[0] <= final <= CURRENT_WINDOW[1] or abs(final - live) > LIVE_WINDOW * live:
+        return float(time[-1] - crossing), True
     after = time >= crossing
     outside = np.nonzero(np.abs(current[after] - final) > BAND * final)[0]
     if outside.size == 0:
-        return 0.0
-    return float(time[after][outside[-1]] - crossing)
+        return 0.0, False
+    return float(time[after][outside[-1]] - crossing), False
 
 
 def startup(time, supply, currents, live):
-    """Worst settling over all sinks, in us. currents: list of (name, values); live: the matching list of
-    operating-point currents."""
+    """Worst settling over all sinks, in us, and the number of refused sinks. currents: list of
+    (name, values); live: the matching list of operating-point currents."""
     if not currents or len(currents) != len(live):
         raise RecordError("the record and the operating point name different sinks")
-    worst = 0.0
+    worst, refused = 0.0, 0
     for (name, values), reference in zip(currents, live):
         try:
-            worst = max(worst, settle_after_crossing(time, supply, values, reference))
+            settle, dead = settle_after_crossing(time, supply, values, reference)
         except RecordError as error:
             raise RecordError(f"{name}: {error}") from error
-    return {"settle_us": worst * 1e6}
+        worst = max(worst, settle)
+        refused += dead
+    return {"settle_us": worst * 1e6, "refused_sinks": refused}

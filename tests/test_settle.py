@@ -57,6 +57,7 @@ def test_known_settling_both_directions(record):
     assert result["settle_ns"] == pytest.approx(20 * np.log(5), abs=0.5)
     assert result["peak_fall_pct"] == pytest.approx(5, abs=0.1)
     assert result["peak_rise_pct"] == pytest.approx(3, abs=0.1)
+    assert result["refused_sinks"] == 0
 
 
 def test_swapped_edge_changes_the_answer(record):
@@ -90,15 +91,26 @@ def test_worst_sink_in_either_order(record, order):
 
 
 def test_flat_rail_current_is_refused(record):
-    time, a, b, _ = record
-    with pytest.raises(RecordError, match="outside 2 to 12 uA"):
-        recovery(time, a, b, [("i0", np.full_like(time, 40e-6))])
+    time, a, b, edges = record
+    result = recovery(time, a, b, [("i0", np.full_like(time, 40e-6))])
+    # never settled: the whole fall phase, from its edge to the next
+    assert result["refused_sinks"] == 1
+    assert result["settle_ns"] == pytest.approx((edges[1] - edges[0]) * 1e9, abs=3)
 
 
 def test_dead_bank_is_refused(record):
     time, a, b, _ = record
-    with pytest.raises(RecordError):
-        recovery(time, a, b, [("i0", np.full_like(time, 1e-9))])
+    result = recovery(time, a, b, [("i0", np.full_like(time, 1e-9))])
+    assert result["refused_sinks"] == 1
+    assert result["settle_ns"] > 450
+
+
+def test_one_stuck_sink_among_good_ones_is_refused(record):
+    time, a, b, edges = record
+    good = response(time, edges, "A", tau_fall=20e-9, tau_rise=10e-9)
+    result = recovery(time, a, b, [("good", good), ("stuck", np.full_like(time, 0.0))])
+    assert result["refused_sinks"] == 1
+    assert result["settle_ns"] > 450
 
 
 def test_one_direction_only_is_refused():

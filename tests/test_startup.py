@@ -15,7 +15,9 @@ def ramp(end=13e-6, rise=1e-6):
 def test_in_band_before_the_crossing_gives_zero():
     time, supply = ramp()
     current = np.where(time > 0.5e-6, 5e-6, 0.0)
-    assert startup(time, supply, [("i0", current)], [5e-6])["settle_us"] == 0.0
+    result = startup(time, supply, [("i0", current)], [5e-6])
+    assert result["settle_us"] == 0.0
+    assert result["refused_sinks"] == 0
 
 
 def test_out_of_band_until_three_us_after_the_crossing():
@@ -42,14 +44,23 @@ def test_run_cut_off_before_ten_us_past_the_ramp_fails():
 def test_reference_that_never_starts_is_refused():
     time, supply = ramp()
     leakage = np.full_like(time, 20e-9)
-    with pytest.raises(RecordError):
-        startup(time, supply, [("i0", leakage)], [5e-6])
+    result = startup(time, supply, [("i0", leakage)], [5e-6])
+    # counted as settling over the whole record after the 1.08 V crossing at 0.9 us
+    assert result["refused_sinks"] == 1
+    assert result["settle_us"] == pytest.approx((time[-1] - 0.9e-6) * 1e6, abs=0.02)
 
 
 def test_final_current_away_from_the_operating_point_is_refused():
     time, supply = ramp()
-    with pytest.raises(RecordError, match="operating point"):
-        startup(time, supply, [("i0", np.full_like(time, 4e-6))], [5e-6])
+    result = startup(time, supply, [("i0", np.full_like(time, 4e-6))], [5e-6])
+    assert result["refused_sinks"] == 1
+    assert result["settle_us"] > 10
+
+
+def test_dead_operating_point_fails():
+    time, supply = ramp()
+    with pytest.raises(RecordError, match="live state"):
+        startup(time, supply, [("i0", np.full_like(time, 5e-6))], [0.0])
 
 
 def test_supply_that_never_reaches_the_crossing_fails():

@@ -10,5 +10,5 @@ kept), but its 11000 um2 of gate made the DAC's gate line far too slow at start-
 :doc:`startup_gate_line`). With the gate line buffered, the unit went back to three 0.5/10 um devices
 at 0.64%. The budget was reset from 0.5% to 0.8% on the carry itself: the 31 to 32 step has a sigma
 of sqrt(63) times the unit's, which at 0.8% and Iu of 49 nA is 0.062% of 5.0 uA, so a nominal step of
-1.0% sits three sigma inside the 1.2% limit. Over ten samples at tt the worst step is 1.07% and the
-smallest 0.82% (DAC block bench).
+1.0% sits three sigma inside the 1.2% limit. The CI trim bench, ten samples at each of three
+corners, gives a largest step of 1.114% and a smallest of 0.899%.
