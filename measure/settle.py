@@ -53,18 +53,17 @@ def settle_one(time, current, start, stop):
     """Settling of one current over [start, stop].
 
     Returns (settle time from start, peak error as a share of the final current, refused). A refused
-    current never reached a final value inside 2 to 12 uA, and its settle time is stop - start."""
+    current never reached a final value inside 2 to 12 uA, so its settle time is stop - start and it
+    has no peak error (None), since there is no final value to measure it from."""
     inside = (time >= start) & (time < stop)
     final_part = (time >= stop - FINAL_WINDOW) & inside
     if stop - start < 2 * FINAL_WINDOW or final_part.sum() < 3:
         raise RecordError(f"the phase from {start * 1e9:.1f} ns is too short to give a final value")
     window_time = time[final_part]
     final = np.trapezoid(current[final_part], window_time) / (window_time[-1] - window_time[0])
-    if not final > 0:
-        return float(stop - start), float("inf"), True
-    error = np.abs(current[inside] - final) / final
     if not CURRENT_WINDOW[0] <= final <= CURRENT_WINDOW[1]:
-        return float(stop - start), float(error.max()), True
+        return float(stop - start), None, True
+    error = np.abs(current[inside] - final) / final
     t = time[inside]
     out = np.nonzero(error > BAND)[0]
     if out.size == 0:
@@ -83,7 +82,8 @@ def recovery(time, select_a, select_b, currents):
     """Settling over every sink and edge.
 
     currents: list of (name, values). Returns a dict with settle_ns (worst of all), and per
-    direction: settle_rise_ns, settle_fall_ns, peak_rise_pct, peak_fall_pct. A rise is the edge
+    direction: settle_rise_ns, settle_fall_ns, peak_rise_pct, peak_fall_pct (over the sinks that
+    settled). A rise is the edge
     to row A (the column goes up to 0.90 V), a fall the edge to row B. refused_sinks counts the
     sinks whose final current lay outside 2 to 12 uA after some edge."""
     if not currents:
@@ -105,7 +105,8 @@ def recovery(time, select_a, select_b, currents):
             if dead:
                 refused.add(name)
             result[f"settle_{direction}_ns"] = max(result[f"settle_{direction}_ns"], settle * 1e9)
-            result[f"peak_{direction}_pct"] = max(result[f"peak_{direction}_pct"], peak * 100)
+            if peak is not None:
+                result[f"peak_{direction}_pct"] = max(result[f"peak_{direction}_pct"], peak * 100)
     result["settle_ns"] = max(result["settle_rise_ns"], result["settle_fall_ns"])
     result["refused_sinks"] = len(refused)
     return result

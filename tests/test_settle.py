@@ -100,9 +100,11 @@ def test_flat_rail_current_is_refused(record):
 
 def test_dead_bank_is_refused(record):
     time, a, b, _ = record
-    result = recovery(time, a, b, [("i0", np.full_like(time, 1e-9))])
-    assert result["refused_sinks"] == 1
-    assert result["settle_ns"] > 450
+    for level in (1e-9, 0.0, -1e-6):
+        result = recovery(time, a, b, [("i0", np.full_like(time, level))])
+        assert result["refused_sinks"] == 1
+        assert result["settle_ns"] > 450
+        assert all(np.isfinite(value) for value in result.values())
 
 
 def test_one_stuck_sink_among_good_ones_is_refused(record):
@@ -111,6 +113,8 @@ def test_one_stuck_sink_among_good_ones_is_refused(record):
     result = recovery(time, a, b, [("good", good), ("stuck", np.full_like(time, 0.0))])
     assert result["refused_sinks"] == 1
     assert result["settle_ns"] > 450
+    # the peak errors are the good sink's own
+    assert result["peak_fall_pct"] == pytest.approx(5, abs=0.1)
 
 
 def test_one_direction_only_is_refused():
