@@ -3,7 +3,7 @@
 * reference under test, alone on vsup
 vsup vdd 0 {vdd}
 vload vload 0 {vdd}
-xdut vdd 0 pbias nbias 0 0 sb_ref
+xdut vdd 0 pbias nbias 0 0 vdd sb_ref
 vpbias dac_diode pbias 0
 * a 50-unit PMOS diode stack as the DAC input, and both OTA bias gates
 xdac0 dac_1 dac_diode vload vload sg13_lv_pmos w=100u l=10u ng=50
@@ -19,7 +19,7 @@ xnbias_replica nbias_drain nbias 0 0 sg13_lv_nmos w=4u l=2u
 
 * pbias sweep copy
 vsup_sweep vdd_sweep 0 {vdd}
-xsweep vdd_sweep 0 pbias_sweep nbias_sweep 0 0 sb_ref
+xsweep vdd_sweep 0 pbias_sweep nbias_sweep 0 0 vdd_sweep sb_ref
 vsweep pbias_sweep 0 0.5
 xota_sweep 0 nbias_sweep 0 0 sg13_lv_nmos w=16u l=2u
 xota_sweep_pair 0 nbias_sweep 0 0 sg13_lv_nmos w=128u l=2u
@@ -27,7 +27,7 @@ vtop sweep_top 0 {vdd-0.3}
 
 * supply ramp copy
 vramp vdd_ramp 0 pwl(0 0 1u {vdd})
-xramp vdd_ramp 0 pbias_ramp nbias_ramp 0 0 sb_ref
+xramp vdd_ramp 0 pbias_ramp nbias_ramp 0 0 vdd_ramp sb_ref
 vpramp dac_ramp pbias_ramp 0
 xdac_ramp0 dac_ramp_1 dac_ramp vdd_ramp vdd_ramp sg13_lv_pmos w=100u l=10u ng=50
 xdac_ramp1 dac_ramp_2 dac_ramp dac_ramp_1 vdd_ramp sg13_lv_pmos w=100u l=10u ng=50

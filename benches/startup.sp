@@ -16,9 +16,10 @@ rt1 t1 0 1k
 rt0 t0 0 1k
 rr0 r0 0 1k
 rr1 r1 0 1k
+rr2 high r2 1k
 
 xdut vdd 0 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
-+ t0 t1 t2 t3 t4 t5 r0 r1 screenbias
++ t0 t1 t2 t3 t4 t5 r0 r1 r2 screenbias
 
 * columns, each through 1k, on their own supply
 vhold hold 0 0.675

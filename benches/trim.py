@@ -23,7 +23,7 @@ PINS = ["t0", "t1", "t2", "t3", "t4", "t5"]
 def deck(header, netlist):
     columns = "\n".join(f"rcol{k} hold wire{k} 1k\nvm{k} wire{k} col{k} 0" for k in range(COLUMNS))
     ports = " ".join(f"col{k}" for k in range(COLUMNS))
-    pins = "\n".join(f"v{pin} drive_{pin} 0 0\nr{pin} drive_{pin} {pin} 1k" for pin in PINS + ["r0", "r1"])
+    pins = "\n".join(f"v{pin} drive_{pin} 0 0\nr{pin} drive_{pin} {pin} 1k" for pin in PINS + ["r0", "r1", "r2"])
     return f"""* trim: the macro on the tester, columns held at 0.675 V
 .include {header}
 .include {netlist}
@@ -33,7 +33,7 @@ vsup vdd 0 {{vdd}}
 vhold hold 0 0.675
 {columns}
 {pins}
-xdut vdd 0 {ports} t0 t1 t2 t3 t4 t5 r0 r1 screenbias
+xdut vdd 0 {ports} t0 t1 t2 t3 t4 t5 r0 r1 r2 screenbias
 .end
 """
 
@@ -50,7 +50,7 @@ class Tester:
             raise RecordError(f"code {code} is outside 0 to 63")
         bits = [(code >> index) & 1 for index in range(len(PINS))]
         lower, upper = RANGES[range_name]
-        levels = dict(zip(PINS, bits)) | {"r0": upper, "r1": lower}
+        levels = dict(zip(PINS, bits)) | {"r0": upper, "r1": lower, "r2": 1}
         commands = [f"alter v{pin} dc={level * self.supply}" for pin, level in levels.items()]
         names = [f"i(vm{k})" for k in range(COLUMNS)]
         found = self.session.values(*commands, "op", "print " + " ".join(names))

@@ -1,6 +1,6 @@
 * sb_ref: beta-multiplier and Vgs/R bias reference for the DAC and OTA
 
-.subckt sb_ref vdd vss pbias nbias r0 r1
+.subckt sb_ref vdd vss pbias nbias r0 r1 r2
 
 * beta multiplier
 * short devices in weak inversion, K = 8, for a fast start

@@ -1,8 +1,8 @@
 * screenbias: column-bias macro, 16 trimmed sinks on one OTA-driven gate line
 
 .subckt screenbias vdd vss col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
-+ t0 t1 t2 t3 t4 t5 r0 r1
-xref vdd vss pbias nbias r0 r1 sb_ref
++ t0 t1 t2 t3 t4 t5 r0 r1 r2
+xref vdd vss pbias nbias r0 r1 r2 sb_ref
 xdac vdd vss pbias t0 t1 t2 t3 t4 t5 rep sb_dac
 xota vdd vss nbias rep vg vg sb_ota
 xbank col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 rep vg vss sb_bank
