@@ -1,4 +1,4 @@
-* bank: row-select recovery of the 16 column sinks, whole macro at code 32
+* bank: row-select recovery of the 16 column sinks, whole macro trimmed to 5.0 uA
 
 .param tedge=2n tfall=300n trise=1000n tstop=1600n
 
@@ -10,17 +10,25 @@
 vsup vdd 0 {vdd}
 vpixel vpix 0 {vpix}
 
-* trim code 32 and nominal range, each pin through 1k
-vhigh high 0 {vdd}
-rt5 high t5 1k
-rt4 t4 0 1k
-rt3 t3 0 1k
-rt2 t2 0 1k
-rt1 t1 0 1k
-rt0 t0 0 1k
-rr0 r0 0 1k
-rr1 r1 0 1k
-rr2 high r2 1k
+* trim pins, each through 1k, set by the trim search
+vt0 dt0 0 0
+rt0 dt0 t0 1k
+vt1 dt1 0 0
+rt1 dt1 t1 1k
+vt2 dt2 0 0
+rt2 dt2 t2 1k
+vt3 dt3 0 0
+rt3 dt3 t3 1k
+vt4 dt4 0 0
+rt4 dt4 t4 1k
+vt5 dt5 0 0
+rt5 dt5 t5 1k
+vr0 dr0 0 0
+rr0 dr0 r0 1k
+vr1 dr1 0 0
+rr1 dr1 r1 1k
+vr2 dr2 0 0
+rr2 dr2 r2 1k
 
 xdut vdd 0 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
 + t0 t1 t2 t3 t4 t5 r0 r1 r2 screenbias
@@ -82,6 +90,10 @@ vm14 wire14 col14 0
 vm15 wire15 col15 0
 
 .control
+* trim to 5.0 uA with row A selected
+set root = "$ROOT"
+source $root/benches/trim_search.ngs
+
 * floating-diffusion search: row A alone to 0.90 V, then row B alone to 0.45 V
 set level = 2.0
 repeat 6

@@ -1,7 +1,4 @@
-"""Figures of the screenbias benches, from the records that their decks leave in SIGNOFF_DIR.
-
-Usage: python3 benches/post.py BENCH, with BENCH one of bank, match, rout, power, loop, startup.
-"""
+"""Figures of the screenbias benches, from the records that their decks leave in SIGNOFF_DIR."""
 
 import os
 import sys

@@ -1,9 +1,9 @@
-* startup: supply ramp from 0 to {vdd} in {ramp}, then 30 us at full supply
+* startup: supply ramp from 0 to {vdd} in {ramp}, then 12 us at full supply
 
 .include cells/screenbias.spice
 .include cells/sb_bank.spice
 
-.param tend={ramp + 30u}
+.param tend={ramp + 12u}
 vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd} {tend} {vdd})
 * trim code 32 and nominal range, each pin through 1k
 * t5 follows the supply, as a pin tied high would

@@ -1,9 +1,4 @@
-"""Trim bench: the tester's two-code trim of the bank mean, then a sweep of all 64 codes.
-
-Run by signoff for each corner and mismatch sample. It builds one deck around the macro from
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST and keeps one ngspice session, so the mismatch draw stays the same
-for every code.
-"""
+"""Trim bench: the tester's two-code trim of the bank mean, then a sweep of all 64 codes."""
 
 import os
 import sys
@@ -14,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.ngpipe import Session  # noqa: E402
 from measure.records import RecordError  # noqa: E402
-from measure.trim import CODES, RANGES, TARGET, linearity, trim  # noqa: E402
+from measure.trim import CODES, TARGET, linearity, pins, trim  # noqa: E402
 
 COLUMNS = 16
 PINS = ["t0", "t1", "t2", "t3", "t4", "t5"]
@@ -23,7 +18,7 @@ PINS = ["t0", "t1", "t2", "t3", "t4", "t5"]
 def deck(header, netlist):
     columns = "\n".join(f"rcol{k} hold wire{k} 1k\nvm{k} wire{k} col{k} 0" for k in range(COLUMNS))
     ports = " ".join(f"col{k}" for k in range(COLUMNS))
-    pins = "\n".join(f"v{pin} drive_{pin} 0 0\nr{pin} drive_{pin} {pin} 1k" for pin in PINS + ["r0", "r1", "r2"])
+    drives = "\n".join(f"v{pin} drive_{pin} 0 0\nr{pin} drive_{pin} {pin} 1k" for pin in PINS + ["r0", "r1", "r2"])
     return f"""* trim: the macro on the tester, columns held at 0.675 V
 .include {header}
 .include {netlist}
@@ -32,7 +27,7 @@ def deck(header, netlist):
 vsup vdd 0 {{vdd}}
 vhold hold 0 0.675
 {columns}
-{pins}
+{drives}
 xdut vdd 0 {ports} t0 t1 t2 t3 t4 t5 r0 r1 r2 screenbias
 .end
 """
@@ -44,13 +39,12 @@ class Tester:
         self.supply = supply
         self.readings = 0
 
-    def read(self, code, range_name):
-        """Bank mean in A at a code and range: the summed column current over 16."""
+    def read(self, code, setting):
+        """Bank mean in A at a code and range setting: the summed column current over 16."""
         if not 0 <= code < CODES:
             raise RecordError(f"code {code} is outside 0 to 63")
         bits = [(code >> index) & 1 for index in range(len(PINS))]
-        lower, upper = RANGES[range_name]
-        levels = dict(zip(PINS, bits)) | {"r0": upper, "r1": lower, "r2": 1}
+        levels = dict(zip(PINS, bits)) | pins(setting)
         commands = [f"alter v{pin} dc={level * self.supply}" for pin, level in levels.items()]
         names = [f"i(vm{k})" for k in range(COLUMNS)]
         found = self.session.values(*commands, "op", "print " + " ".join(names))
@@ -68,8 +62,8 @@ def main():
     session = Session(path, folder)
     try:
         tester = Tester(session, float(os.environ["SIGNOFF_VDD"]))
-        code, range_name, mean = trim(tester.read)
-        means = [tester.read(each, range_name) for each in range(CODES)]
+        code, setting, mean = trim(tester.read)
+        means = [tester.read(each, setting) for each in range(CODES)]
     except RecordError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -79,7 +73,7 @@ def main():
     figures = linearity(means) | {
         "mean_err_pct": abs(mean - TARGET) / TARGET * 100,
         "code": code,
-        "range": {"lower": -1, "nominal": 0, "raise": 1}[range_name],
+        "range": setting,
         "mean_ua": mean * 1e6,
     }
     for name, value in figures.items():

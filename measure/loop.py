@@ -1,10 +1,4 @@
-"""Loop gain and phase margin from Tian's double injection.
-
-Run 1 puts an AC voltage source in series at the break (from the driving side a to the load side b),
-run 2 injects an AC current into b with that source at zero. With Tv = -v(a)/v(b) from run 1 and
-Ti = -i/(i + i_inj) from run 2, where i flows from a to b, the loop gain is
-T = (Tv Ti - 1)/(Tv + Ti + 2).
-"""
+"""Loop gain and phase margin from Tian's double injection."""
 
 import numpy as np
 

@@ -1,13 +1,4 @@
-"""Recovery of the column sinks after a row-select step.
-
-The bench switches the column between two rows (A at 0.90 V, B at 0.45 V). For every edge and every
-sink we take the final current as the mean of the last 100 ns of the phase that the edge starts, and
-report the last time that the current lies outside a 1% band around it, counted from the edge.
-
-A final current outside 2 to 12 uA is no settled state (a dead bank, or a gate line at a rail), so
-such a sink is refused: it counts as never settled, and its settling time is the whole phase, which
-is all that the record can say of it.
-"""
+"""Recovery of the column sinks after a row-select step."""
 
 import numpy as np
 
@@ -109,4 +100,8 @@ def recovery(time, select_a, select_b, currents):
                 result[f"peak_{direction}_pct"] = max(result[f"peak_{direction}_pct"], peak * 100)
     result["settle_ns"] = max(result["settle_rise_ns"], result["settle_fall_ns"])
     result["refused_sinks"] = len(refused)
+
+    # bank mean at the end of the record, the trimmed current that the row-select steps disturb
+    tail = time >= time[-1] - FINAL_WINDOW
+    result["mean_ua"] = float(np.mean([values[tail].mean() for _, values in currents]) * 1e6)
     return result

@@ -1,13 +1,4 @@
-"""Start-up of the column currents on a supply ramp.
-
-The final current is taken at the end of a run that lasts at least 10 us past the end of the ramp.
-We report the time from the supply reaching 1.08 V to the last moment that any sink lies outside a
-1% band around its final current, or 0 where every sink is already inside the band at that moment.
-
-A final current outside 2 to 12 uA, or more than 5% away from the operating point at full supply, is
-refused: the sink never reached its live state, so it counts as settling over the whole record after
-the crossing.
-"""
+"""Start-up of the column currents on a supply ramp."""
 
 import numpy as np
 

@@ -1,17 +1,34 @@
-"""The tester's trim of the bank mean to 5.0 uA.
+"""The tester's trim of the bank mean to 5.0 uA."""
 
-A tester reads the bank mean (the summed column current over 16) at two codes, interpolates the code
-that gives 5.0 uA, writes it and reads again. Where the interpolated code falls far from mid-code, it
-also tries the coarse range of the reference that moves the current the right way (r0 raises it by
-about 30%, r1 lowers it by about 23%).
-"""
+import math
 
 from .records import RecordError
 
 TARGET = 5.0e-6
 FIRST, SECOND = 16, 48
 CODES = 64
-RANGES = {"nominal": (0, 0), "raise": (0, 1), "lower": (1, 0)}
+FIXED_UNITS = 72
+
+# coarse range: eight settings of the reference, current rising with the setting
+SETTINGS = 8
+NOMINAL = 4
+SETTING_STEP = 1.09
+
+# the trim rows' ends of the range
+LOW_LIMIT, HIGH_LIMIT = 3.75e-6, 6.25e-6
+
+# Trimmed codes whose unit current lets code 0 and code 63 meet both ends (24 to 36). A setting
+# holds the untrimmed current when its interpolated code falls in here.
+WINDOW = (TARGET / (LOW_LIMIT / FIXED_UNITS) - FIXED_UNITS,
+          TARGET / (HIGH_LIMIT / (FIXED_UNITS + CODES - 1)) - FIXED_UNITS)
+CENTRE = (WINDOW[0] + WINDOW[1]) / 2
+
+
+def pins(setting):
+    """Levels of r0, r1 and r2 for a range setting."""
+    if not 0 <= setting < SETTINGS:
+        raise RecordError(f"range setting {setting} is outside 0 to {SETTINGS - 1}")
+    return {"r0": setting & 1, "r1": (setting >> 1) & 1, "r2": (setting >> 2) & 1}
 
 
 def interpolate(code_a, mean_a, code_b, mean_b, target=TARGET):
@@ -23,34 +40,45 @@ def interpolate(code_a, mean_a, code_b, mean_b, target=TARGET):
 
 
 def trim(read, target=TARGET):
-    """Trim with read(code, range_name) -> bank mean in A. Returns (code, range_name, mean).
+    """Trim with read(code, setting) -> bank mean in A. Returns (code, setting, mean)."""
+    estimates = {}
 
-    The nominal range is kept while its interpolated code lies in the middle half of the DAC (16 to
-    47). Otherwise the range that moves the current the right way is read too, and the range whose
-    code lies nearer the middle is taken, so the trim keeps its reach both ways."""
-    middle = (CODES - 1) / 2
-    estimates = {"nominal": interpolate(FIRST, read(FIRST, "nominal"), SECOND, read(SECOND, "nominal"), target)}
-    if not FIRST <= estimates["nominal"] <= SECOND - 1:
-        other = "raise" if estimates["nominal"] > middle else "lower"
-        estimates[other] = interpolate(FIRST, read(FIRST, other), SECOND, read(SECOND, other), target)
-    usable = {name: code for name, code in estimates.items() if -0.5 <= code <= CODES - 0.5}
+    def estimate(setting):
+        estimates[setting] = interpolate(FIRST, read(FIRST, setting), SECOND, read(SECOND, setting), target)
+        return estimates[setting]
+
+    # jump from the nominal setting by the design's step, then walk while the code is outside the window
+    code = estimate(NOMINAL)
+    factor = max((FIXED_UNITS + code) / (FIXED_UNITS + CENTRE), 1e-3)
+    setting = min(SETTINGS - 1, max(0, NOMINAL + round(math.log(factor) / math.log(SETTING_STEP))))
+    while True:
+        code = estimates[setting] if setting in estimates else estimate(setting)
+        if WINDOW[0] <= code <= WINDOW[1]:
+            break
+        neighbour = setting + (1 if code > CENTRE else -1)
+        if not 0 <= neighbour < SETTINGS or neighbour in estimates:
+            break
+        setting = neighbour
+
+    # no window holds it: take the setting whose code lies nearest the centre, if any reaches
+    usable = {name: value for name, value in estimates.items() if -0.5 <= value <= CODES - 0.5}
     if not usable:
-        raise RecordError(f"no range reaches {target * 1e6:.2f} uA: interpolated codes {estimates}")
-    range_name = min(usable, key=lambda name: abs(usable[name] - middle))
-    code = min(CODES - 1, max(0, round(usable[range_name])))
+        raise RecordError(f"no range setting reaches {target * 1e6:.2f} uA: interpolated codes {estimates}")
+    if setting not in usable or not WINDOW[0] <= estimates[setting] <= WINDOW[1]:
+        setting = min(usable, key=lambda name: abs(usable[name] - CENTRE))
+    code = min(CODES - 1, max(0, round(usable[setting])))
 
     # verify, and step one code toward the target while that helps
-    mean = read(code, range_name)
+    mean = read(code, setting)
     for _ in range(2):
-        step = 1 if mean < target else -1
-        neighbour = code + step
+        neighbour = code + (1 if mean < target else -1)
         if not 0 <= neighbour < CODES:
             break
-        other = read(neighbour, range_name)
+        other = read(neighbour, setting)
         if abs(other - target) >= abs(mean - target):
             break
         code, mean = neighbour, other
-    return code, range_name, mean
+    return code, setting, mean
 
 
 def linearity(means, target=TARGET):

@@ -58,6 +58,14 @@ def test_known_settling_both_directions(record):
     assert result["peak_fall_pct"] == pytest.approx(5, abs=0.1)
     assert result["peak_rise_pct"] == pytest.approx(3, abs=0.1)
     assert result["refused_sinks"] == 0
+    assert result["mean_ua"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_bank_mean_is_the_mean_over_sinks(record):
+    time, a, b, edges = record
+    low = response(time, edges, "A", tau_fall=20e-9, tau_rise=10e-9, final=4e-6)
+    high = response(time, edges, "A", tau_fall=20e-9, tau_rise=10e-9, final=6.5e-6)
+    assert recovery(time, a, b, [("low", low), ("high", high)])["mean_ua"] == pytest.approx(5.25, rel=1e-3)
 
 
 def test_swapped_edge_changes_the_answer(record):

@@ -1,50 +1,76 @@
 import pytest
 
 from measure.records import RecordError
-from measure.trim import interpolate, linearity, trim
+from measure.trim import CENTRE, NOMINAL, WINDOW, interpolate, linearity, pins, trim
+
+# range settings of a part whose steps are 1.09 apart, as designed
+FACTOR = {setting: 1.09 ** (setting - NOMINAL) for setting in range(8)}
 
 
-def linear(offset, unit):
-    return lambda code, range_name: offset + unit * code
+def part(untrimmed, unit=49e-9, factors=FACTOR, log=None):
+    """A linear DAC: (72 + code) units, scaled by the part's own offset and the range setting."""
+    def read(code, setting):
+        if log is not None:
+            log.append((code, setting))
+        return factors[setting] * untrimmed * unit * (72 + code)
+    return read
 
 
-def test_two_code_trim_on_a_straight_line():
-    code, range_name, mean = trim(linear(3.5e-6, 50e-9))
-    assert (code, range_name) == (30, "nominal")
-    assert mean == pytest.approx(5.0e-6)
+def test_window_from_the_trim_rows():
+    # code 0 at 3.75 uA and code 63 at 6.25 uA: unit currents of 52.08 and 46.30 nA
+    assert WINDOW == pytest.approx((24.0, 36.0))
+    assert CENTRE == pytest.approx(30.0)
+
+
+def test_nominal_part_keeps_the_nominal_setting():
+    code, setting, mean = trim(part(1.0))
+    assert (code, setting) == (30, NOMINAL)
+    assert mean == pytest.approx(5.0e-6, rel=0.006)
+
+
+@pytest.mark.parametrize("untrimmed, expected", [(1.31, 1), (0.76, 7), (1.09, 3), (0.92, 5)])
+def test_setting_whose_window_holds_the_part(untrimmed, expected):
+    code, setting, mean = trim(part(untrimmed))
+    assert setting == expected
+    assert WINDOW[0] <= code <= WINDOW[1]
+    assert mean == pytest.approx(5.0e-6, rel=0.006)
+
+
+def test_walks_on_where_the_design_step_misjudges_the_part():
+    # a part whose settings step by only 1.05, so the first jump falls short
+    shallow = {setting: 1.05 ** (setting - NOMINAL) for setting in range(8)}
+    log = []
+    code, setting, _ = trim(part(0.82, factors=shallow, log=log))
+    assert WINDOW[0] <= code <= WINDOW[1]
+    assert setting == 7
+    # it read the nominal setting, the first jump and each setting after it, two codes each
+    assert [entry[1] for entry in log[:2]] == [NOMINAL, NOMINAL]
+    assert {entry[1] for entry in log} >= {NOMINAL, 6, 7}
+
+
+def test_pins_of_each_setting():
+    assert pins(4) == {"r0": 0, "r1": 0, "r2": 1}
+    assert pins(3) == {"r0": 1, "r1": 1, "r2": 0}
+    assert pins(6) == {"r0": 0, "r1": 1, "r2": 1}
+    with pytest.raises(RecordError):
+        pins(8)
 
 
 def test_verify_steps_to_the_better_neighbour():
-    bowed = lambda code, range_name: 3.5e-6 + 50e-9 * code + (80e-9 if code >= 30 else 0.0)
-    code, _, mean = trim(bowed)
-    assert code == 29
+    bowed = lambda code, setting: 3.5e-6 + 50e-9 * code + (80e-9 if code >= 30 else 0.0)
+    code, setting, mean = trim(bowed)
+    assert (code, setting) == (29, NOMINAL)
     assert mean == pytest.approx(3.5e-6 + 50e-9 * 29)
 
 
-SCALE = {"nominal": 1.0, "raise": 1.31, "lower": 0.77}
+def test_no_setting_that_reaches_fails():
+    with pytest.raises(RecordError, match="no range setting"):
+        trim(lambda code, setting: 20e-6 + 49e-9 * code)
 
 
-def test_range_moves_when_the_code_would_leave_the_dac():
-    read = lambda code, range_name: SCALE[range_name] * (2.3e-6 + 38e-9 * code)
-    code, range_name, mean = trim(read)
-    assert range_name == "raise"
-    assert 0 <= code <= 63
-    assert mean == pytest.approx(5.0e-6, abs=30e-9)
-
-
-@pytest.mark.parametrize("factor, expected", [(1.30, "lower"), (0.76, "raise"), (1.05, "nominal")])
-def test_range_taken_where_the_code_lies_nearer_mid_code(factor, expected):
-    # a part whose code-32 current is 30% high still trims in range at code 5, but loses its reach
-    read = lambda code, range_name: SCALE[range_name] * factor * (3.5e-6 + 49e-9 * code)
-    code, range_name, mean = trim(read)
-    assert range_name == expected
-    assert 16 <= code <= 47
-    assert mean == pytest.approx(5.0e-6, abs=40e-9)
-
-
-def test_no_range_that_reaches_fails():
-    with pytest.raises(RecordError, match="no range"):
-        trim(lambda code, range_name: 20e-6 + 49e-9 * code)
+def test_dead_part_fails():
+    with pytest.raises(RecordError, match="does not rise"):
+        trim(lambda code, setting: 1e-12)
 
 
 def test_known_linearity():
