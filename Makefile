@@ -1,11 +1,13 @@
 # screenbias: benches, tests and sign-off
 
 PYTHON ?= build/venv/bin/python
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIG := signoff/screenbias.toml
 CORNER ?= tt
 SIM := PATH=$(abspath build/venv/bin):$$PATH signoff sim $(CONFIG)
 
-.PHONY: all venv cells test signoff typical pending sink ref dac ota bank match rout loop startup power trim
+.PHONY: all venv cells layout picture test signoff core typical pending sink ref dac ota bank match rout loop startup power trim corerout
 
 all: test signoff
 
@@ -22,15 +24,26 @@ cells:
 	python3 cells/gen_sb_dac.py build/cells/sb_dac.spice
 	diff -u cells/sb_dac.spice build/cells/sb_dac.spice
 
+# the drawn core; the whole-macro benches simulate its extracted netlist
+layout:
+	$(KLAYOUT) -r layout/sb_core.py
+
+picture: layout
+	$(KLAYOUT) -r layout/picture.py
+
 test: venv
 	$(PYTHON) -m pytest -q tests
 
 # every check, as CI runs it
-signoff: venv
+signoff: venv layout
 	PATH=$(abspath build/venv/bin):$$PATH signoff run $(CONFIG)
 
+# the core's own configuration: DRC, LVS, extraction and core_rout
+core: venv layout
+	PATH=$(abspath build/venv/bin):$$PATH signoff run signoff/sb_core.toml
+
 # the macro at the typical corner, with every figure it prints
-typical: venv
+typical: venv layout
 	for bench in bank match rout loop power startup; do $(SIM) $$bench --corner tt || exit 1; done
 	$(SIM) trim --corner tt --samples 2
 
@@ -46,9 +59,11 @@ dac:
 	$(SIM) dacblock --corner $(CORNER)
 ota:
 	$(SIM) otablock --corner $(CORNER)
-bank match rout loop power: venv
+bank match rout loop power: venv layout
 	$(SIM) $@ --corner $(CORNER)
-startup: venv
+startup: venv layout
 	$(SIM) startup --corner $(CORNER)
-trim: venv
+trim: venv layout
 	$(SIM) trim --corner $(CORNER) --samples 2
+corerout: venv layout
+	PATH=$(abspath build/venv/bin):$$PATH signoff sim signoff/sb_core.toml corerout --corner $(CORNER)

@@ -1,6 +1,6 @@
 """Figures of the screenbias benches, from the records that their decks leave in SIGNOFF_DIR.
 
-Usage: python3 benches/post.py BENCH, with BENCH one of bank, match, rout, power, loop, startup.
+Usage: python3 benches/post.py BENCH, with BENCH one of bank, match, rout, corerout, power, loop, startup.
 """
 
 import os
@@ -37,8 +37,8 @@ def match(folder):
     return matching([values[0] for _, values in sinks(table)])
 
 
-def rout(folder):
-    table = read_table(folder / "rout.txt")
+def rout(folder, record="rout.txt"):
+    table = read_table(folder / record)
     sweep = table["v-sweep"]
     if not (np.isclose(sweep[0], 0.45) and np.isclose(sweep[-1], 0.9)):
         raise RecordError("the column sweep does not run from 0.45 to 0.9 V")
@@ -81,7 +81,19 @@ def start(folder):
     return startup(table["time"], table["v(vdd)"], sinks(table), reference)
 
 
-BENCHES = {"bank": bank, "match": match, "rout": rout, "power": power, "loop": loop, "startup": start}
+def corerout(folder):
+    return rout(folder, "corerout.txt")
+
+
+BENCHES = {
+    "bank": bank,
+    "match": match,
+    "rout": rout,
+    "corerout": corerout,
+    "power": power,
+    "loop": loop,
+    "startup": start,
+}
 
 
 def main(argv):

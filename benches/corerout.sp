@@ -1,0 +1,62 @@
+* corerout: the core alone, replica fed 5.0 uA, every column swept from 0.45 to 0.9 V
+
+vsup vdd 0 {vdd}
+
+* OTA bias from a 2.5 uA diode, as sb_ref's constant-gm diode gives it
+ibias vdd nb 2.5u
+xnb nb nb 0 0 sg13_lv_nmos w=4u l=2u
+
+* replica current from a PMOS mirror, long devices to keep the copy error small
+iref pd 0 5u
+xpd pd pd vdd vdd sg13_lv_pmos w=4u l=4u
+xpc feed pd vdd vdd sg13_lv_pmos w=4u l=4u
+rfeed feed rep 1k
+
+* out and vg joined, as in cells/screenbias.spice
+xdut vdd 0 nb rep line line col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14
++ col15 sb_core
+
+* columns, each through 1k
+vhold hold 0 0.675
+rcol0 hold wire0 1k
+vm0 wire0 col0 0
+rcol1 hold wire1 1k
+vm1 wire1 col1 0
+rcol2 hold wire2 1k
+vm2 wire2 col2 0
+rcol3 hold wire3 1k
+vm3 wire3 col3 0
+rcol4 hold wire4 1k
+vm4 wire4 col4 0
+rcol5 hold wire5 1k
+vm5 wire5 col5 0
+rcol6 hold wire6 1k
+vm6 wire6 col6 0
+rcol7 hold wire7 1k
+vm7 wire7 col7 0
+rcol8 hold wire8 1k
+vm8 wire8 col8 0
+rcol9 hold wire9 1k
+vm9 wire9 col9 0
+rcol10 hold wire10 1k
+vm10 wire10 col10 0
+rcol11 hold wire11 1k
+vm11 wire11 col11 0
+rcol12 hold wire12 1k
+vm12 wire12 col12 0
+rcol13 hold wire13 1k
+vm13 wire13 col13 0
+rcol14 hold wire14 1k
+vm14 wire14 col14 0
+rcol15 hold wire15 1k
+vm15 wire15 col15 0
+
+.control
+dc vhold 0.45 0.9 0.05
+set wr_singlescale
+set wr_vecnames
+wrdata corerout.txt i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8) i(vm9) i(vm10) i(vm11) i(vm12) i(vm13) i(vm14) i(vm15)
+let vrep = v(rep)[0]
+echo "vrep_v = $&vrep"
+.endc
+.end
