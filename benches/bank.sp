@@ -4,7 +4,6 @@
 
 * the levels above the listed cells
 .include cells/screenbias.spice
-.include cells/sb_bank.spice
 
 * supplies
 vsup vdd 0 {vdd}

@@ -1,6 +1,4 @@
-* loop: OTA loop gain by Tian's double injection between the OTA output and the gate line
-
-.include cells/sb_bank.spice
+* loop: OTA loop gain by Tian's double injection between the core's out and vg pins
 
 vsup vdd 0 {vdd}
 
@@ -19,26 +17,8 @@ rr2 high r2 1k
 * the macro's blocks and wire loads, as in cells/screenbias.spice, with the loop opened at the OTA output
 xref vdd 0 pbias nbias r0 r1 r2 sb_ref
 xdac vdd 0 pbias t0 t1 t2 t3 t4 t5 rep sb_dac
-xota vdd 0 nbias rep line drive sb_ota
-xbank col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 rep line 0 sb_bank
-xcline_wire line 0 cparasitic c=80f
-xccross0 col0 line cparasitic c=0.2f
-xccross1 col1 line cparasitic c=0.2f
-xccross2 col2 line cparasitic c=0.2f
-xccross3 col3 line cparasitic c=0.2f
-xccross4 col4 line cparasitic c=0.2f
-xccross5 col5 line cparasitic c=0.2f
-xccross6 col6 line cparasitic c=0.2f
-xccross7 col7 line cparasitic c=0.2f
-xccross8 col8 line cparasitic c=0.2f
-xccross9 col9 line cparasitic c=0.2f
-xccross10 col10 line cparasitic c=0.2f
-xccross11 col11 line cparasitic c=0.2f
-xccross12 col12 line cparasitic c=0.2f
-xccross13 col13 line cparasitic c=0.2f
-xccross14 col14 line cparasitic c=0.2f
-xccross15 col15 line cparasitic c=0.2f
-xcrep_wire rep 0 cparasitic c=30f
+xcore vdd 0 nbias rep drive line col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14
++ col15 sb_core
 xcpbias_wire pbias 0 cparasitic c=20f
 xcnbias_wire nbias 0 cparasitic c=20f
 

@@ -1,7 +1,6 @@
 * match: spread of the 16 column currents at code 32, columns held at 0.675 V
 
 .include cells/screenbias.spice
-.include cells/sb_bank.spice
 
 vsup vdd 0 {vdd}
 * trim code 32 and nominal range, each pin through 1k

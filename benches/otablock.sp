@@ -1,5 +1,8 @@
 * otablock: sb_ota driving the gate line of 16 column sinks
 
+.include cells/sb_ota.spice
+.include cells/sb_sink.spice
+
 .param ibias=2.5u icol=5u vcol=0.675
 vsup vdd 0 {vdd}
 

@@ -1,7 +1,6 @@
 * rout: every column swept from 0.45 to 0.9 V at code 32
 
 .include cells/screenbias.spice
-.include cells/sb_bank.spice
 
 vsup vdd 0 {vdd}
 * trim code 32 and nominal range, each pin through 1k

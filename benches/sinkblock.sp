@@ -1,5 +1,7 @@
 * sinkblock: one sink at a 0.45 V column, gate from a diode-connected replica at 5 uA
 
+.include cells/sb_sink.spice
+
 vsup vdd 0 {vdd}
 iref vdd rep 5u
 xrep rep rep 0 sb_sink

@@ -1,7 +1,6 @@
 * startup: supply ramp from 0 to {vdd} in {ramp}, then 30 us at full supply
 
 .include cells/screenbias.spice
-.include cells/sb_bank.spice
 
 .param tend={ramp + 30u}
 vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd} {tend} {vdd})
