@@ -94,8 +94,8 @@ extracted core, with sb_ref and sb_dac still on the schematic.
      - at least 62
    * - bank settle_ns, whole macro (ns)
      - 100.2
-     -
-     -
+     - 103.9
+     - 103.1
      - at most 120
 
 Capacitance
