@@ -1,7 +1,6 @@
 * rout: every column swept from 0.45 to 0.9 V, macro trimmed to 5.0 uA
 
 .include cells/screenbias.spice
-.include cells/sb_bank.spice
 
 vsup vdd 0 {vdd}
 * trim pins, each through 1k, set by the trim search

@@ -22,7 +22,6 @@ def deck(header, netlist):
     return f"""* trim: the macro on the tester, columns held at 0.675 V
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/sb_bank.spice
 .include {ROOT}/cells/screenbias.spice
 vsup vdd 0 {{vdd}}
 vhold hold 0 0.675
