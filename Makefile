@@ -7,7 +7,7 @@ CONFIG := signoff/screenbias.toml
 CORNER ?= tt
 SIM := PATH=$(abspath build/venv/bin):$$PATH signoff sim $(CONFIG)
 
-.PHONY: all venv cells layout picture test signoff core typical pending sink ref dac ota bank match rout loop startup power trim corerout
+.PHONY: all venv cells layout picture rules test signoff core typical pending sink ref dac ota bank match rout loop startup power trim corerout
 
 all: test signoff
 
@@ -33,6 +33,10 @@ picture: layout
 
 test: venv
 	$(PYTHON) -m pytest -q tests
+
+# LU.b and the wide-line spacing rules, measured by our own script on every drawn layout
+rules: venv layout
+	$(PYTHON) -m measure.kit_rules build/gds/sb_core.gds
 
 # every check, as CI runs it
 signoff: venv layout

@@ -1,4 +1,7 @@
 * dacblock: sb_dac into a replica sink, swept over all 64 codes
+
+.include cells/sb_sink.spice
+
 vsup vdd 0 {vdd}
 
 * a plain sink stands in for sb_ref, so the DAC is judged alone

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure.capacitance import capacitors, net_totals  # noqa: E402
 from measure.loop import loop_gain, phase_margin  # noqa: E402
 from measure.records import RecordError, columns_like, read_table  # noqa: E402
 from measure.settle import recovery  # noqa: E402
@@ -79,7 +80,19 @@ def start(folder):
 
 
 def corerout(folder):
-    return rout(folder, "corerout.txt")
+    figures = rout(folder, "corerout.txt")
+
+    # wiring on each column's drain side and on the gate line, where the core is extracted
+    found = capacitors((folder / "cells.spice").read_text(), "sb_core")
+    if not found:
+        print("corerout: the core is a schematic here, so it has no extracted wiring to print")
+        return figures
+    columns = net_totals(found, [f"col{k}" for k in range(COLUMNS)])
+    worst = max(columns, key=columns.get)
+    figures["drain_wiring_ff"] = columns[worst] * 1e15
+    figures["drain_wiring_worst_column"] = int(worst[3:])
+    figures["line_wiring_ff"] = net_totals(found, ["vg"])["vg"] * 1e15
+    return figures
 
 
 BENCHES = {
