@@ -7,7 +7,7 @@ CONFIG := signoff/screenbias.toml
 CORNER ?= tt
 SIM := PATH=$(abspath build/venv/bin):$$PATH signoff sim $(CONFIG)
 
-.PHONY: all venv cells layout picture rules test signoff core typical pending sink ref dac ota bank match rout loop startup power trim corerout
+.PHONY: all venv cells layout picture rules crossings test signoff core typical pending sink ref dac ota bank match rout loop startup power trim corerout
 
 all: test signoff
 
@@ -71,3 +71,26 @@ trim: venv layout
 	$(SIM) trim --corner $(CORNER) --samples 2
 corerout: venv layout
 	PATH=$(abspath build/venv/bin):$$PATH signoff sim signoff/sb_core.toml corerout --corner $(CORNER)
+
+# Outside CI: the trim rows at all fifteen MOS and rppd corners (27 C, 1.2 V, three samples each),
+# then each block's shortest bench where temperature and supply cross. Every printed line, misses
+# included, lands in build/crossings/crossings.log.
+CROSS := PATH=$(abspath build/venv/bin):$$PATH signoff sim
+MOS_RPPD := $(foreach mos,tt ss ff sf fs,$(foreach res,typ bcs wcs,x_$(mos)_r$(res)))
+TEMP_SUPPLY := x_ss_1v32_m20c x_ff_1v08_85c
+crossings: venv layout
+	mkdir -p build/crossings
+	: > build/crossings/crossings.log
+	for corner in $(MOS_RPPD); do \
+	  $(CROSS) signoff/crossings/crossings.toml trim --corner $$corner --samples 3 --out build/crossings/trim_$$corner \
+	    >> build/crossings/crossings.log 2>&1 || echo "trim $$corner: exit $$?" >> build/crossings/crossings.log; \
+	done
+	for corner in $(TEMP_SUPPLY); do \
+	  for bench in refblock refloop sinkblock dacblock otablock match power loop startup; do \
+	    $(CROSS) signoff/crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner \
+	      >> build/crossings/crossings.log 2>&1 || echo "$$bench $$corner: exit $$?" >> build/crossings/crossings.log; \
+	  done; \
+	  $(CROSS) signoff/crossings/sb_core.toml corerout --corner $$corner --out build/crossings/corerout_$$corner \
+	    >> build/crossings/crossings.log 2>&1 || echo "corerout $$corner: exit $$?" >> build/crossings/crossings.log; \
+	done
+	grep -v "^Not a sign-off" build/crossings/crossings.log
