@@ -3,7 +3,15 @@
 * reference under test, alone on vsup
 vsup vdd 0 {vdd}
 vload vload 0 {vdd}
-xdut vdd 0 pbias nbias 0 0 vdd sb_ref
+xdut vdd 0 pbias nbias r0 r1 r2 sb_ref
+
+* range code through 1k, nominal setting k = 4
+vr0 drive_r0 0 0
+rr0 drive_r0 r0 1k
+vr1 drive_r1 0 0
+rr1 drive_r1 r1 1k
+vr2 drive_r2 0 {vdd}
+rr2 drive_r2 r2 1k
 vpbias dac_diode pbias 0
 * a 50-unit PMOS diode stack as the DAC input, and both OTA bias gates
 xdac0 dac_1 dac_diode vload vload sg13_lv_pmos w=100u l=10u ng=50
@@ -74,6 +82,38 @@ let sens = 100*(iphigh - $iplow_ref)/$ip_ref/0.1
 echo "ip_supply_pct_per_v = $&sens"
 alter vsup dc = $vdd_ref
 alter vload dc = $vdd_ref
+
+* I_p at each range setting k = 4 r2 + 2 r1 + r0, and the largest and smallest step
+set step_max = 0
+set step_min = 10
+foreach k 0 1 2 3 4 5 6 7
+  let level0 = $vdd_ref*($k - 2*floor($k/2))
+  let level1 = $vdd_ref*(floor($k/2) - 2*floor($k/4))
+  let level2 = $vdd_ref*floor($k/4)
+  alter vr0 dc = $&level0
+  alter vr1 dc = $&level1
+  alter vr2 dc = $&level2
+  op
+  let ipk = i(vpbias)*1e6
+  echo "ip_k{$k}_ua = $&ipk"
+  if $k > 0
+    let step = ipk/$ipk_prev
+    if step > $step_max
+      set step_max = "$&step"
+    end
+    if step < $step_min
+      set step_min = "$&step"
+    end
+  end
+  set ipk_prev = "$&ipk"
+end
+echo "ip_step_max = $step_max"
+echo "ip_step_min = $step_min"
+
+* back to k = 4
+alter vr0 dc = 0
+alter vr1 dc = 0
+alter vr2 dc = $vdd_ref
 
 * start from zero on a 1 us ramp, timed from 90% of the supply and from 1.08 V
 tran 5n 12u 0 5n
