@@ -5,7 +5,7 @@ CONFIG := signoff/screenbias.toml
 CORNER ?= tt
 SIM := PATH=$(abspath build/venv/bin):$$PATH signoff sim $(CONFIG)
 
-.PHONY: all venv cells test signoff typical pending sink ref dac ota bank match rout loop startup power trim
+.PHONY: all venv cells test signoff typical pending sink ref refloop refrange dac ota bank match rout loop startup power trim
 
 all: test signoff
 
@@ -42,6 +42,12 @@ sink:
 	$(SIM) sinkblock --corner $(CORNER)
 ref:
 	$(SIM) refblock --corner $(CORNER)
+refloop: venv
+	$(SIM) refloop --corner $(CORNER)
+
+# the reference at all fifteen MOS and rppd corner pairs, for the range code (about 6 minutes)
+refrange:
+	signoff sim benches/refrange.toml refblock
 dac:
 	$(SIM) dacblock --corner $(CORNER)
 ota:
