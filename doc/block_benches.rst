@@ -3,6 +3,7 @@ Block benches
 
 Three block benches set the budgets before the whole macro was run. They are plain decks with no
 locked row, run with ``signoff sim`` (``make sink``, ``make ref``, ``make dac`` with ``CORNER=...``).
+The reference also has its loop bench, refloop, which holds the locked row ref_loops_pm.
 Every figure here is from the schematic.
 
 Reference
@@ -23,17 +24,234 @@ current that sb_ref sinks from pbias, and Iu is I_p/50.
      - 2.466
      - 0.82
    * - ss_1v08_m20c
-     - 2.477
+     - 2.466
      - 2.151
-     - 1.18
+     - 1.28
    * - ff_1v32_85c
-     - 2.435
+     - 2.447
      - 2.846
-     - 0.78
+     - 0.73
 
-The ratio of I_p over the three corners is 1.017, against 1.12 in the budget and 1.205 from the trim
-rows. With MOS and rppd corners crossed the plain current moves by +31% (ss MOS, bcs rppd) and -24%
-(ff MOS, wcs rppd), which the range pins bring back to within 0.7%.
+The ratio of I_p over the three corners is 1.008, against 1.06 in the budget and 1.205 from the trim
+rows. Where MOS and rppd corners cross, the current at the nominal setting moves by +31% (ss MOS, bcs
+rppd) and -24% (ff MOS, wcs rppd), and the range code brings it back.
+
+Range code
+----------
+
+The range code k = 4 r2 + 2 r1 + r0 selects a tap of the Vgs rppd string, and k = 4 is nominal.
+The refblock bench prints I_p at every setting (ip_k0_ua to ip_k7_ua) and the largest and smallest
+ratio of adjacent settings (ip_step_max, ip_step_min). ``make refrange`` runs it at every MOS
+corner against every rppd corner at 27 C and 1.2 V (benches/refrange.toml). One range setting lets
+the DAC meet the trim rows while I_p lies between about 2.33 and 2.59 uA, and those entries are in
+bold. Every pair has at least one, and no step exceeds 1.10.
+
+I_p in uA at each setting, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MOS, rppd
+     - k = 0
+     - k = 1
+     - k = 2
+     - k = 3
+     - k = 4
+     - k = 5
+     - k = 6
+     - k = 7
+     - largest step
+   * - tt, typ
+     - 1.748
+     - 1.902
+     - 2.070
+     - 2.252
+     - **2.450**
+     - 2.666
+     - 2.900
+     - 3.155
+     - 1.0880
+   * - tt, bcs
+     - 2.008
+     - 2.185
+     - **2.378**
+     - **2.589**
+     - 2.817
+     - 3.066
+     - 3.337
+     - 3.628
+     - 1.0884
+   * - tt, wcs
+     - 1.544
+     - 1.679
+     - 1.826
+     - 1.986
+     - 2.160
+     - **2.349**
+     - **2.556**
+     - 2.780
+     - 1.0879
+   * - ss, typ
+     - 2.001
+     - 2.174
+     - **2.362**
+     - **2.567**
+     - 2.789
+     - 3.030
+     - 3.291
+     - 3.569
+     - 1.0866
+   * - ss, bcs
+     - 2.291
+     - **2.490**
+     - 2.707
+     - 2.942
+     - 3.197
+     - 3.474
+     - 3.767
+     - 4.058
+     - 1.0870
+   * - ss, wcs
+     - 1.772
+     - 1.924
+     - 2.090
+     - 2.271
+     - **2.466**
+     - 2.679
+     - 2.909
+     - 3.159
+     - 1.0862
+   * - ff, typ
+     - 1.504
+     - 1.638
+     - 1.785
+     - 1.945
+     - 2.120
+     - 2.310
+     - **2.517**
+     - 2.743
+     - 1.0898
+   * - ff, bcs
+     - 1.734
+     - 1.889
+     - 2.060
+     - 2.245
+     - **2.447**
+     - 2.667
+     - 2.908
+     - 3.169
+     - 1.0901
+   * - ff, wcs
+     - 1.323
+     - 1.441
+     - 1.570
+     - 1.710
+     - 1.863
+     - 2.029
+     - 2.211
+     - **2.409**
+     - 1.0897
+   * - sf, typ
+     - 1.877
+     - 2.041
+     - 2.219
+     - **2.413**
+     - 2.623
+     - 2.853
+     - 3.102
+     - 3.373
+     - 1.0874
+   * - sf, bcs
+     - 2.152
+     - **2.341**
+     - **2.546**
+     - 2.769
+     - 3.013
+     - 3.277
+     - 3.563
+     - 3.870
+     - 1.0878
+   * - sf, wcs
+     - 1.659
+     - 1.804
+     - 1.961
+     - 2.131
+     - 2.317
+     - **2.518**
+     - 2.738
+     - 2.977
+     - 1.0874
+   * - fs, typ
+     - 1.624
+     - 1.768
+     - 1.925
+     - 2.096
+     - 2.281
+     - **2.484**
+     - 2.703
+     - 2.942
+     - 1.0887
+   * - fs, bcs
+     - 1.868
+     - 2.035
+     - 2.216
+     - **2.413**
+     - 2.628
+     - 2.862
+     - 3.115
+     - 3.389
+     - 1.0891
+   * - fs, wcs
+     - 1.432
+     - 1.558
+     - 1.696
+     - 1.846
+     - 2.009
+     - 2.186
+     - **2.379**
+     - **2.589**
+     - 1.0884
+
+The design of the taps and the loops is in :doc:`notes/reference_range_code`.
+
+Reference loops
+---------------
+
+``signoff sim signoff/screenbias.toml refloop --corner C`` opens sb_ref inside the Vgs loop (at the
+drain of the cascode into the PMOS mirror diode) and inside the regulation amplifier's loop (at the
+amplifier's input from out_low), with the refblock loads. It measures each loop by Tian's double
+injection at all eight settings and prints the worst phase margin as pm_deg. It also opens the Vgs
+path alone, with the local positive loop closed, and prints the lowest gain of that path as
+path_gain_db. The copy of sb_ref is taken from the netlist that signoff hands the bench, so the
+bench always measures the cell as it stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pm_deg
+     - worst loop and setting
+     - path_gain_db
+   * - tt
+     - 62.3
+     - Vgs, k = 0
+     - 13.4
+   * - ss_1v08_m20c
+     - 57.3
+     - Vgs, k = 0
+     - 15.9
+   * - ff_1v32_85c
+     - 64.9
+     - amplifier, k = 0
+     - 10.8
+   * - ss_rbcs_27c
+     - 61.6
+     - Vgs, k = 0
+     - 14.0
+   * - ff_rwcs_27c
+     - 63.7
+     - Vgs, k = 0
+     - 13.0
 
 Sink
 ----
