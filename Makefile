@@ -7,7 +7,7 @@ CONFIG := signoff/screenbias.toml
 CORNER ?= tt
 SIM := PATH=$(abspath build/venv/bin):$$PATH signoff sim $(CONFIG)
 
-.PHONY: all venv cells layout picture rules crossings test signoff core typical pending sink ref dac ota bank match rout loop startup power trim corerout
+.PHONY: all venv cells layout picture rules crossings refrange test signoff core typical pending sink ref refloop dac ota bank match rout loop startup power trim corerout
 
 all: test signoff
 
@@ -59,6 +59,8 @@ sink:
 	$(SIM) sinkblock --corner $(CORNER)
 ref:
 	$(SIM) refblock --corner $(CORNER)
+refloop: venv
+	$(SIM) refloop --corner $(CORNER)
 dac:
 	$(SIM) dacblock --corner $(CORNER)
 ota:
@@ -78,6 +80,13 @@ corerout: venv layout
 CROSS := PATH=$(abspath build/venv/bin):$$PATH signoff sim
 MOS_RPPD := $(foreach mos,tt ss ff sf fs,$(foreach res,typ bcs wcs,x_$(mos)_r$(res)))
 TEMP_SUPPLY := x_ss_1v32_m20c x_ff_1v08_85c
+
+# the reference alone at the fifteen MOS and rppd corners, for the range code (about 6 minutes)
+refrange: venv
+	for corner in $(MOS_RPPD); do \
+	  $(CROSS) signoff/crossings/crossings.toml refblock --corner $$corner --out build/crossings/refblock_$$corner || exit 1; \
+	done
+
 crossings: venv layout
 	mkdir -p build/crossings
 	: > build/crossings/crossings.log
