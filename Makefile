@@ -95,7 +95,7 @@ crossings: venv layout
 	    >> build/crossings/crossings.log 2>&1 || echo "trim $$corner: exit $$?" >> build/crossings/crossings.log; \
 	done
 	for corner in $(TEMP_SUPPLY); do \
-	  for bench in refblock refloop sinkblock dacblock otablock match power loop startup; do \
+	  for bench in refblock refloop sinkblock dacblock otablock match power loop rout bank startup; do \
 	    $(CROSS) signoff/crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner \
 	      >> build/crossings/crossings.log 2>&1 || echo "$$bench $$corner: exit $$?" >> build/crossings/crossings.log; \
 	  done; \

@@ -9,15 +9,26 @@ sys.path.insert(0, str(ROOT))
 
 from measure.ngpipe import Session  # noqa: E402
 from measure.records import RecordError  # noqa: E402
-from measure.trim import CODES, TARGET, linearity, pins, trim  # noqa: E402
+from measure.trim import CODES, NOMINAL, TARGET, linearity, pins, trim  # noqa: E402
 
 COLUMNS = 16
 PINS = ["t0", "t1", "t2", "t3", "t4", "t5"]
 
 
-def deck(header, netlist):
+# Bias nodes of the reference, the DAC line and the core's two inputs. Newton's first step from
+# zero fails on this macro, so every op falls back to gmin stepping (about 4 s). With these nodes
+# set from one solved op, an op at any code or setting converges directly in about 1 s.
+GUESSED = ["xdut.pbias", "xdut.nbias", "xdut.rep", "xdut.vg"]
+GUESSED += [f"xdut.xref.{node}" for node in ("ngate", "pgate", "degen", "drive", "pmirror", "vgs", "casc_ref",
+                                             "casc_out", "ref_low", "out_low", "amp_tail", "amp_mirror", "ready",
+                                             "ready_n", "start", "start_mid", "boost", "kick_mid")]
+GUESSED += [f"xdut.xdac.{node}" for node in ("line", "shift", "comp", "dump")]
+
+
+def deck(header, netlist, guess=None):
     columns = "\n".join(f"rcol{k} hold wire{k} 1k\nvm{k} wire{k} col{k} 0" for k in range(COLUMNS))
     ports = " ".join(f"col{k}" for k in range(COLUMNS))
+    nodesets = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in (guess or {}).items())
     drives = "\n".join(f"v{pin} drive_{pin} 0 0\nr{pin} drive_{pin} {pin} 1k" for pin in PINS + ["r0", "r1", "r2"])
     return f"""* trim: the macro on the tester, columns held at 0.675 V
 .include {header}
@@ -28,6 +39,7 @@ vhold hold 0 0.675
 {columns}
 {drives}
 xdut vdd 0 {ports} t0 t1 t2 t3 t4 t5 r0 r1 r2 screenbias
+{nodesets}
 .end
 """
 
@@ -38,15 +50,27 @@ class Tester:
         self.supply = supply
         self.readings = 0
 
-    def read(self, code, setting):
-        """Bank mean in A at a code and range setting: the summed column current over 16."""
+    def drive(self, code, setting):
+        """The alter commands that put a code and range setting on the pins."""
         if not 0 <= code < CODES:
             raise RecordError(f"code {code} is outside 0 to 63")
         bits = [(code >> index) & 1 for index in range(len(PINS))]
         levels = dict(zip(PINS, bits)) | pins(setting)
-        commands = [f"alter v{pin} dc={level * self.supply}" for pin, level in levels.items()]
+        return [f"alter v{pin} dc={level * self.supply}" for pin, level in levels.items()]
+
+    def guess(self, code, setting):
+        """Every node of GUESSED at one code and setting, for the next session's nodesets."""
+        names = [f"v({node})" for node in GUESSED]
+        found = self.session.values(*self.drive(code, setting), "op", "print " + " ".join(names))
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise RecordError(f"no voltage for {missing[0]}")
+        return {node: found[f"v({node})"] for node in GUESSED}
+
+    def read(self, code, setting):
+        """Bank mean in A at a code and range setting: the summed column current over 16."""
         names = [f"i(vm{k})" for k in range(COLUMNS)]
-        found = self.session.values(*commands, "op", "print " + " ".join(names))
+        found = self.session.values(*self.drive(code, setting), "op", "print " + " ".join(names))
         missing = [name for name in names if name not in found]
         if missing:
             raise RecordError(f"no current for {missing[0]} at code {code}")
@@ -56,19 +80,34 @@ class Tester:
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / "trim.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    session = Session(path, folder)
+    header, netlist, supply = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+    log = []
     try:
-        tester = Tester(session, float(os.environ["SIGNOFF_VDD"]))
-        code, setting, mean = trim(tester.read)
-        means = [tester.read(each, setting) for each in range(CODES)]
+        # one op from zero at the reset state, then the tester's session started from its bias nodes
+        guess_path = folder / "guess.sp"
+        guess_path.write_text(deck(header, netlist))
+        session = Session(guess_path, folder)
+        try:
+            guess = Tester(session, supply).guess(32, NOMINAL)
+        finally:
+            session.close()
+            log += session.log
+
+        path = folder / "trim.sp"
+        path.write_text(deck(header, netlist, guess))
+        session = Session(path, folder)
+        try:
+            tester = Tester(session, supply)
+            code, setting, mean = trim(tester.read)
+            means = [tester.read(each, setting) for each in range(CODES)]
+        finally:
+            session.close()
+            log += session.log
     except RecordError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     finally:
-        session.close()
-        (folder / "ngspice.log").write_text("".join(session.log))
+        (folder / "ngspice.log").write_text("".join(log))
     figures = linearity(means) | {
         "mean_err_pct": abs(mean - TARGET) / TARGET * 100,
         "code": code,

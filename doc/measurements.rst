@@ -66,6 +66,13 @@ setting, jumps three settings down to setting 1, and trims at code 29.
 
 The trim bench then reads all 64 codes at the chosen setting for the range and step rows.
 
+Newton's first step from zero fails on the whole macro, so every plain op falls back to gmin
+stepping, which costs about 4 s on the extracted core. The trim bench therefore solves one op at the
+reset state (code 32, setting 4) in a first ngspice session, and starts the tester's session with
+``.nodeset`` lines for the reference's bias nodes, the DAC line, pbias, nbias, rep and vg at those
+values. Every later op then converges directly in about 1 s. The same mismatch draw is used in both
+sessions, and the currents agree with the plain ops to within 1 ppm at the codes checked.
+
 The bank and rout decks trim the macro before they measure, because at a corner where the untrimmed
 current is low, code 32 slews the column more slowly and tells nothing about a trimmed part.
 ``benches/trim_search.ngs`` is sourced by both decks. It reads the bank mean at code 32 for each of the
