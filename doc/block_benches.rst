@@ -266,21 +266,28 @@ gate from a diode-connected replica at 5 uA.
      - Vds - Vdsat of M1 (mV)
      - Gm/I (1/V)
      - Rout (Mohm)
+     - drain capacitance at 0.45 V and 0.9 V (fF)
    * - tt
      - 119
      - 7.1
      - 4.4
+     - 21.9, 16.4
    * - ss_1v08_m20c
      - 171
      - 8.2
      - 3.7
+     - 21.3, 16.1
    * - ff_1v32_85c
      - 55
      - 6.0
      - 4.9
+     - 23.2, 16.9
 
 The Rout target of 18 Mohm is not reached (see :doc:`notes/sink_sizing`). The rout row holds with
-1.74% at worst against 5%.
+1.74% at worst against 5%. The drain capacitance is the device's own (M1's drain junction and its
+overlap to the held gate), from a 1 MHz AC run. The drawn core adds 0.97 fF of wiring to each column
+(see :doc:`core_layout`), so the drain side carries about 23 fF against the 10 fF budget, which the
+devices alone exceed (see :doc:`notes/column_drain_capacitance`).
 
 DAC
 ---

@@ -66,8 +66,9 @@ Results
 -------
 
 ``signoff run signoff/sb_core.toml`` gives zero DRC errors, an LVS match (66 devices after merging,
-22 ports) and the row core_rout. The extracted figures below are from ``signoff sim`` on the
-extracted core, with sb_ref and sb_dac still on the schematic.
+22 ports) and the row core_rout. The figures below are from the CI sign-off runs of
+``signoff/sb_core.toml`` (corerout, the core alone) and ``signoff/screenbias.toml`` (the whole macro,
+trimmed to 5.0 uA, with sb_ref and sb_dac on the schematic), both with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -83,9 +84,9 @@ extracted core, with sb_ref and sb_dac still on the schematic.
      - 1.325
      - at most 5 (core_rout)
    * - rout delta_pct, whole macro (%)
-     - 1.497
-     - 1.737
-     - 1.336
+     - 1.500
+     - 1.770
+     - 1.327
      - at most 2.5
    * - loop pm_deg, whole macro (deg)
      - 85.5
@@ -93,10 +94,15 @@ extracted core, with sb_ref and sb_dac still on the schematic.
      - 83.4
      - at least 62
    * - bank settle_ns, whole macro (ns)
-     - 100.2
-     - 103.9
-     - 103.1
+     - 103.3
+     - 113.3
+     - 95.7
      - at most 120
+
+The same benches on the schematic core (``signoff sim ... --schematic`` on the same commit, tt,
+ss_1v08_m20c and ff_1v32_85c) give 102.9, 112.8 and 95.4 ns of recovery, 86.1, 87.4 and 84.0 deg of
+phase margin, and rout within 0.01% of the extracted figures. The drawn wiring costs about 0.5 ns of
+recovery and 0.5 deg of margin.
 
 Capacitance
 -----------
@@ -109,7 +115,7 @@ The device part comes from an AC run of one schematic sink with the gate held at
 voltage (the imaginary part of the drain admittance over omega, at 1 MHz). It is 21.9 fF at a
 0.45 V column and 16.4 fF at 0.9 V at tt, and 23.2 fF at 0.45 V at ff_1v32_85c. The drain side is
 therefore well above its 10 fF budget, and the layout adds only about 1 fF of it
-(``doc/notes/column_drain_capacitance.rst``).
+(see :doc:`notes/column_drain_capacitance`).
 
 The gate line carries 493 fF of extracted capacitance. Note that Magic counts every gate area on a
 net as area capacitance to the substrate (its poly layers include the transistor layers), so

@@ -4,8 +4,10 @@ Design review
 The architecture was reviewed before design work by readers who had only the specification and the
 architecture. Each finding below is a case that breaks the architecture as first proposed, with the
 fix that went into the design and the bench or run that covers it. A second set of cases (S1 to S4)
-came from a later reading.
-Figures are from the schematic unless a line says otherwise, and each names the run that made it.
+came from a later reading, and a review of the revised plan for the drawn core gave T1 to T5.
+R1 to S4 give the first cut's schematic figures unless a line says otherwise. T1 to T5 give the
+figures of the CI sign-off run on the extracted core (sb_ref and sb_dac as schematics), and each
+line names its run.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +45,7 @@ Figures are from the schematic unless a line says otherwise, and each names the 
      - medium
      - An rppd Rz of 2.1 kohm (about 2.5/gm6) in series with a 15 pF MIM Cc.
      - CI loop bench (Tian's double injection, line opened at the OTA output): 84.0 to 87.4 deg over
-       the five corners.
+       the five corners. On the extracted core: 83.4 to 87.0 deg over the seven CI corners.
    * - R5
      - With W1 sized for matching, the column kick couples several mV onto the gate line.
      - medium
@@ -88,7 +90,8 @@ Figures are from the schematic unless a line says otherwise, and each names the 
      - The core is to be drawn as one cell holding the OTA, the replica, the bank and their routing,
        with DRC, LVS, recovery, rout and phase margin run on its extracted netlist in one analog
        configuration.
-     - Not built yet; listed in ``signoff/pending``.
+     - Built: sb_core is one drawn cell, with zero DRC errors and an LVS match in
+       ``signoff run signoff/sb_core.toml``. Every whole-macro bench simulates its extracted netlist.
    * - S3
      - With MOS and resistor corners crossed, Vgs/R moves by about 20%, beyond what the 6-bit DAC covers.
      - high
@@ -99,10 +102,58 @@ Figures are from the schematic unless a line says otherwise, and each names the 
        with r1, mos ff with res wcs gives -24% at 00 and -0.7% with r0. ``tests/test_trim.py`` checks
        the routine's choice of range. Five trim rows of the project's own run at the two crossed corners
        in CI, three samples each: code 0 at most 3.608 uA, code 63 at least 6.586 uA, largest step
-       1.030%.
+       1.030%. Superseded by the range code of T1.
    * - S4
      - A unit sigma of 0.8% leaves the 31 to 32 carry only 1.6 sigma from the LSB limit.
      - medium
      - N0 = 72 and Iu about 49 nA. The unit sigma is 0.64%, which keeps a nominal 1.0% carry three
        sigma inside the limit (see :doc:`notes/dac_unit_width`).
      - CI trim bench, ten samples at each of three corners: largest step 1.114%, smallest 0.899%.
+   * - T1
+     - One range setting holds the untrimmed unit current only within a window of 1.125, and r0 and r1
+       stepped by 1.31 and 0.763, so typical MOS with bcs rppd fell between settings (4.096 uA at
+       code 0 on the first cut).
+     - high
+     - A 3-bit range code grounds one of eight geometric taps of the Vgs rppd string through a
+       decoder, steps of about 1.088, setting 4 nominal. The tester's routine jumps to the setting
+       that its first two readings predict and walks on until the interpolated code lies in the
+       window (24 to 36). See :doc:`notes/reference_range_code`.
+     - ``make refrange``: every MOS and rppd pair at 27 C and 1.2 V has a setting in the window, steps
+       1.077 to 1.090. ``make crossings``: all fifteen pairs meet the five trim rows with three
+       samples each (code 0 at most 3.704 uA, code 63 at least 6.370 uA). CI: the trim rows at four
+       crossed corners, three samples each, code 0 at most 3.704 uA, code 63 at least 6.370 uA,
+       largest step 1.051%. ``tests/test_trim.py`` checks the choice of setting.
+   * - T2
+     - Each match run prints the spread of its own bank, so a shift common to one instance never shows,
+       though a pooled 160-sink sigma counts it.
+     - medium
+     - The matching row keeps the per-bank figure. The match bench also prints the untrimmed bank
+       mean, and the stretch row bank_mean_spread bounds its spread over the ten instances at 0.4%.
+     - CI match bench at tt, ten samples: per-bank sigma 0.144 to 0.289% (limit 0.5%), bank mean
+       5.081 to 5.203 uA, spread 0.854%, so the stretch row is missed (see
+       :doc:`notes/bank_mean_spread`). Pooled over the 160 sinks of the same run, sigma is 0.835%.
+   * - T3
+     - The bank row has 19 slots, not 18. A script drawing 18 loses three devices and fails LVS.
+     - medium
+     - layout/sb_core.py draws 19 slots at a 24 um pitch: a dummy, sink0 to sink7, the replica,
+       sink8 to sink15 and a dummy. Each column leaves on its own Metal2 wire straight up to its pin.
+     - ``signoff run signoff/sb_core.toml``: LVS matches. The corerout bench prints 0.97 fF of wiring
+       on every column and 493 fF on the gate line from the extracted netlist (see
+       :doc:`core_layout`). The planted fault column_pin_short is caught by LVS.
+   * - T4
+     - The DAC's line loop and the loops inside sb_ref have no stability figure, and an operating-point
+       bench passes a loop with 20 degrees of margin.
+     - medium
+     - The refloop command bench opens each loop of sb_ref at one device terminal in a copy of the
+       cell taken from the netlist, and runs Tian's injection at all eight range settings. The DAC's
+       loop is for the next step, when the DAC is drawn.
+     - CI refloop: 57.3 deg at worst (ss_1v08_m20c, Vgs loop, setting 0), 57.3 to 64.9 deg over the
+       seven corners (row 45 deg). ``make crossings``: 52.8 deg at ss, 1.32 V, -20 C. dac_loop_pm stands
+       in ``signoff/pending``.
+   * - T5
+     - The trim register holds the code but not the range, and no transistor run goes through it, so
+       a reversed bit order passes every bench.
+     - medium
+     - For the next step: the register holds the code and the range and resets to code 32 in setting
+       4, and the whole macro runs once through it in ngspice.
+     - Not built yet; sb_trim_reg and the logic rows stand in ``signoff/pending``.

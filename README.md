@@ -3,7 +3,7 @@
 screenbias is a trimmed column-bias macro for the readout of a CMOS image sensor, on IHP SG13G2 with
 sg13_lv transistors only. It sinks 5.0 uA from each of 16 column lines and brings every column current
 back within 1% in 150 ns after a row select, from 1.08 to 1.32 V and -20 to 85 C. A tester trims the
-bank mean to 5.0 uA once, at 27 C, through a 6-bit code.
+bank mean to 5.0 uA once, at 27 C, through a 3-bit range code and a 6-bit trim code.
 
 Each column sink is a saturated NMOS (M1) on a triode NMOS (M2), gates tied to one gate line, which is
 the triode-MOS source degeneration of "Resistor, inductor and MOS source degeneration" (section 0216).
@@ -14,27 +14,31 @@ the gate line.
 ```
             vdd
              |
-  +-------------------------+  pbias (I_p)  +----------------------------+  rep
-  | sb_ref                  |<--------------| sb_dac                     |--------+
-  | beta multiplier, rppd,  |               | 50-unit reference, buffered|        |
-  | start-up; Vgs/rppd loop |               | gate line, (72 + code) x Iu|        v
-  | with range pins r0 r1   |               | t5..t0                     |  +----------------------+
-  +-------------------------+               +----------------------------+  | sb_bank              |
-              | nbias          +---------+                   rep            | replica (diode)      |
-              +--------------->| sb_ota  | (+) <----------------------------|                      |
-                               |         | (-) <--+                         | 16 x sb_sink         |--> col0..col15
-                               |     out |--------+--------- vg ----------->| dummies at both ends |
-                               +---------+                                  +----------------------+
+  +---------------------------+  pbias (I_p)  +-----------------------------+  rep
+  | sb_ref                    |<--------------| sb_dac                      |---------+
+  | beta multiplier, rppd,    |               | 50-unit reference, buffered |         |
+  | start-up; Vgs/rppd loop   |               | gate line, (72 + code) x Iu |         |
+  | range code r2 r1 r0       |               | t5 .. t0                    |         |
+  +---------------------------+               +-----------------------------+         |
+              | nbias        +------------------------------------------------------|-------+
+              +------------->| sb_core (drawn)                                      v       |
+                             |  +---------+  (+) <-------------- replica (diode)           |
+                             |  | sb_ota  |  (-) <--+                                      |
+                             |  |     out |--> out  |   16 x sb_sink, a dummy at each end  |--> col0..col15
+                             |  +---------+    vg --+--> gate line                         |
+                             +-------------------------------------------------------------+
+                  out and vg are joined in cells/screenbias.spice, so a bench can open the loop there
 ```
 
 ## How it works
 
 The beta multiplier is the master reference. It biases the OTA through nbias, so the OTA's gm and its
 rppd nulling resistor track, and it seeds a loop that forces the Vgs of an NMOS across a second rppd.
-Vt and rppd rise together at the slow corner, so that Vgs/R current moves by only 1.7% over the three
-process corners at 27 C. sb_ref sinks it (I_p, 2.45 uA at tt) from the DAC. Where MOS and resistor
-corners cross, the current moves by about 30% instead, and the range pins r0 (+31%) and r1 (-23%)
-switch taps on the rppd string to bring it back.
+Vt and rppd rise together at the slow corner, so that Vgs/R current moves by only 0.8% over the three
+paired corners at 27 C. sb_ref sinks it (I_p, 2.45 uA at tt) from the DAC. Where MOS and resistor
+corners cross, the current moves by up to +31% and -24%. A 3-bit range code grounds one of eight taps
+of the rppd string through a decoder, and each setting raises I_p by about 1.088. Setting 4 is
+nominal and is the reset state.
 
 The DAC senses I_p with a 50-unit PMOS stack and drives the gate line of its units through a level
 shift and an NMOS follower, so the line settles in about a microsecond at start-up. Each unit is
@@ -44,8 +48,12 @@ groups of 1 to 32 units are steered to the output or to a dump, so code 0 gives 
 
 The DAC current flows into a diode-connected replica sink in the middle of the bank. A two-stage
 Miller OTA with an NMOS input pair copies the replica's gate voltage onto the gate line of the 16
-sinks (about 24 pF). Its output stage (about 1.2 mS) drains the charge that the column steps couple
-onto the line.
+sinks (about 23 pF). Its output stage (about 1.2 mS) drains the charge that the column steps couple
+onto the line. The OTA, the replica and the bank are one drawn cell, sb_core, and every whole-macro
+bench simulates its extracted netlist.
+
+A tester reads the bank mean at codes 16 and 48, picks the range setting whose window holds the part,
+trims the code by interpolation and verifies it. The method is in "Measurements" (doc/), section "Trim".
 
 ### Ports
 
@@ -55,73 +63,96 @@ onto the line.
 | vss | ground | 0 V | every block and the column return |
 | col0 .. col15 | analog | 0.45 to 0.9 V | column line, the drain of one sink |
 | t0 .. t5 | digital input | vss or vdd | trim code, t5 is the MSB, code 32 is the untrimmed mid-code |
-| r0, r1 | digital input | vss or vdd | coarse range, r0 raises the current by about 31%, r1 lowers it by about 23% |
+| r0 .. r2 | digital input | vss or vdd | range setting 4 r2 + 2 r1 + r0, current rising with the setting, 4 is nominal |
 
 | block | file | ports |
 |---|---|---|
-| sb_ref | cells/sb_ref.spice | vdd vss pbias nbias r0 r1 |
+| sb_ref | cells/sb_ref.spice | vdd vss pbias nbias r0 r1 r2 |
 | sb_dac | cells/sb_dac.spice, typed out by cells/gen_sb_dac.py | vdd vss pbias t0 t1 t2 t3 t4 t5 iout |
-| sb_ota | cells/sb_ota.spice | vdd vss nbias inp inn out |
-| sb_sink | cells/sb_sink.spice | d g s |
-| sb_bank | cells/sb_bank.spice | col0 .. col15 rep vg vss |
-| screenbias | cells/screenbias.spice, with estimated wire loads | vdd vss col0 .. col15 t0 .. t5 r0 r1 |
+| sb_core | cells/sb_core.spice, drawn by layout/sb_core.py | vdd vss nbias rep out vg col0 .. col15 |
+| sb_ota | cells/sb_ota.spice, inside sb_core | vdd vss nbias inp inn out |
+| sb_bank | cells/sb_bank.spice, inside sb_core | col0 .. col15 rep vg vss |
+| sb_sink | cells/sb_sink.spice, inside sb_bank | d g s |
+| screenbias | cells/screenbias.spice, with estimated wire loads on pbias and nbias | vdd vss col0 .. col15 t0 .. t5 r0 r1 r2 |
 
 ## Results
 
-Every figure below is from the schematic with the kit's models and estimated wire loads (no block is
-drawn yet), from the CI sign-off run `signoff run signoff/screenbias.toml`. Current figures are after
-trim and mismatch figures before it. The corners are tt (1.2 V, 27 C), ss_1v08_m20c (ss MOS, wcs
-passives, 1.08 V, -20 C) and ff_1v32_85c (ff MOS, bcs passives, 1.32 V, 85 C). Two crossed corners at
-1.2 V and 27 C (ss MOS with bcs rppd, ff MOS with wcs rppd) are added for the trim rows and run every
-row that names no corners.
+Every figure below is from the CI sign-off run `signoff run signoff/screenbias.toml` on commit
+939ae25, with the core (OTA, replica and sink bank) extracted from its layout and sb_ref and sb_dac
+simulated as schematics, unless a row says otherwise. Current figures are after trim and mismatch
+figures before it. The corners are tt (1.2 V, 27 C), ss_1v08_m20c (ss MOS, wcs passives, 1.08 V,
+-20 C) and ff_1v32_85c (ff MOS, bcs passives, 1.32 V, 85 C), and four MOS against rppd crossings at
+1.2 V and 27 C (ss with bcs, ff with wcs, sf with bcs, ff with typical rppd), which run every row that
+names no corners. The recovery, rout and bank benches trim each part to 5.0 uA first.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| function_tt: recovery at tt | at most 150 ns | 99.99 ns | tt | schematic |
-| recovery | at most 150 ns | 125.6 ns (103.7 at ss_1v08_m20c, 102.9 at ff_1v32_85c) | ff MOS with wcs rppd, code 32 | schematic; extracted core not yet drawn |
-| recovery_fast (stretch) | at most 100 ns | 125.6 ns, missed | as above | schematic |
-| matching, before trim | at most 0.5% | 0.272% | tt, ten samples | schematic |
-| rout | at most 5% | 1.74% | ss_1v08_m20c | schematic; extracted core not yet drawn |
-| trim_low | at most 3.75 uA | 3.656 uA | ss, ten samples at each corner | schematic |
-| trim_high | at least 6.25 uA | 6.596 uA | ff | schematic |
-| trim_lsb | at most 1.2% | 1.114% | ss | schematic |
-| trim_monotonic | at least 0% | 0.899% | tt | schematic |
-| trim_mean, after trim | at most 1.5% | 0.484% | ss | schematic |
-| trim rows at the crossed corners (three samples each) | as above | 3.608 uA, 6.586 uA, 1.030%, 0.955%, 0.267% | crossed corners | schematic |
-| phase_margin | at least 55 deg | 84.0 deg (UGF 1.77 MHz) | ff_1v32_85c | schematic |
-| startup, 1 us and 1 ms ramps | at most 5 us | 2.07 us (0 on the 1 ms ramp) | ss_1v08_m20c | schematic |
-| power | at most 250 uA | 150.8 uA | tt | schematic |
-| model, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | see the specification | not built | | |
+| function_tt: recovery at tt | at most 150 ns | 103.3 ns | tt | extracted core |
+| recovery | at most 150 ns | 113.3 ns (95.7 to 103.5 at the other six corners) | ss_1v08_m20c | extracted core |
+| recovery_fast (stretch) | at most 100 ns | 113.3 ns, missed at six of seven corners | ss_1v08_m20c | extracted core |
+| matching, before trim | at most 0.5% | 0.289% | tt, ten samples | extracted core |
+| bank_mean_spread (stretch, own) | at most 0.4% | 0.854%, missed | tt, ten samples | extracted core |
+| rout | at most 5% | 1.77% | ss_1v08_m20c | extracted core |
+| trim_low | at most 3.75 uA | 3.636 uA | ss, ten samples at each corner | extracted core |
+| trim_high | at least 6.25 uA | 6.583 uA | ff | extracted core |
+| trim_lsb | at most 1.2% | 1.045% | ss | extracted core |
+| trim_monotonic | at least 0% | 0.907% | tt | extracted core |
+| trim_mean, after trim | at most 1.5% | 0.463% | ss | extracted core |
+| trim rows at the four crossings (own, three samples each) | as above | 3.704 uA, 6.370 uA, 1.051%, 0.896%, 0.462% | sf with bcs, ff with typical rppd | extracted core |
+| phase_margin | at least 55 deg | 83.4 deg | ff_1v32_85c | extracted core |
+| ref_loops_pm | at least 45 deg | 57.3 deg (Vgs loop, setting 0) | ss_1v08_m20c | schematic of sb_ref |
+| startup, 1 us and 1 ms ramps | at most 5 us | 2.07 us (0 on the 1 ms ramp) | ss_1v08_m20c | extracted core |
+| startup_mismatch (own), 1 us ramp | at most 5 us | 2.24 us | ss_1v08_m20c, ten samples at each corner | extracted core |
+| power | at most 250 uA | 151.0 uA | tt | extracted core |
+| core_rout (`signoff run signoff/sb_core.toml`) | at most 5% | 1.77% | ss_1v08_m20c | extracted core alone |
+| dac_lsb (`signoff run signoff/sb_dac.toml`) | at most 1.2% | 1.04% | ss_1v08_m20c | schematic; the DAC is not drawn |
+| dac_loop_pm, model, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | see the specification | not built | | |
 
-The open items, with their reasons, are in `signoff/pending`.
+The drawn core passes DRC with zero errors and LVS (`signoff run signoff/sb_core.toml`, SIGNOFF
+PASS), and our own script finds no LU.b or wide-line spacing violation on it (`make rules`). Its
+extracted wiring is 0.97 fF on each column and 493 fF on the gate line. The sink's own devices add
+about 22 fF on each column, so the drain side is above the 10 fF budget of the plan, while the
+recovery row holds with 37 ns to spare. The crossings of supply and temperature and all fifteen MOS
+against rppd pairs were run once outside CI with `make crossings` and meet every binding row (see "Corner
+crossings" in doc/).
+
+The open items, with their reasons, are in `signoff/pending`, which CI prints at the end of its run.
 
 ## Sign-off and tools
 
-The project needs these tools on the machine: ngspice 45 with OSDI, the IHP SG13G2 kit under
-`PDK_ROOT`, Python 3.11 with venv (numpy, scipy, pytest and matplotlib come from PyPI), GNU make and
-patch, and `signoff`, the project's sign-off command. `signoff run` runs every bench at every corner
-and holds each figure to the specification. Only its last line `SIGNOFF PASS` means signed off.
-`SIGNOFF OPEN` means that everything that failed is on the open list, which is the state of this
-first cut.
+The project needs these tools on the machine: ngspice 45 with OSDI, KLayout with the IHP PCells, the
+IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with venv (numpy, scipy, pytest, matplotlib and klayout
+come from PyPI), GNU make and patch, and `signoff`, the project's sign-off command. `signoff run`
+runs every bench at every corner, checks the drawn core's DRC and LVS, and holds each figure to the
+specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+everything that failed is on the open list, which is the state of this macro until the model, the
+trim register and the DAC layout exist.
 
 On a fresh machine, from the project's root:
 
 ```
-make typical      # the macro at the typical corner, every bench, every figure printed
 make test         # the measurement tests
+make layout       # build/gds/sb_core.gds from layout/sb_core.py
+make rules        # our own measure of LU.b and the wide-line spacing rules on the layout
+make typical      # the macro at the typical corner, every bench, every figure printed
+make core         # the drawn core's own configuration: DRC, LVS, extraction, core_rout
 ```
 
-`.ci/run` builds the Python environment, checks the generated DAC netlist against its script, runs
-`make test` and then `signoff run` on each configuration in `signoff/`. One bench at one corner runs
-with, for example, `make bank CORNER=ss_1v08_m20c`.
+`.ci/run` builds the Python environment, checks the generated DAC netlist against its script, draws
+the core, runs `make test` and `make rules`, and then `signoff run` on each configuration in
+`signoff/`. One bench at one corner runs with, for example, `make bank CORNER=ss_1v08_m20c`. Runs
+too long for CI are make targets: `make crossings` (the trim rows at fifteen MOS and rppd corners,
+and every block at the crossings of supply and temperature, recorded in "Corner crossings" in doc/)
+and `make refrange` (the reference at every setting and corner pair).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the script that types out the DAC |
-| benches/ | ngspice decks, the post-processing entry point and the trim bench |
-| measure/ | the measurements (settling, start-up, spread, loop gain, trim routine) |
+| layout/ | the KLayout script that draws sb_core, and the one that draws its picture |
+| benches/ | ngspice decks, the trim search sourced by the bank and rout decks, the post-processing entry point, and the trim and refloop command benches |
+| measure/ | the measurements (settling, start-up, spread, loop gain, trim routine, netlist probes, capacitance, kit rules) |
 | tests/ | pytest tests of the measurements and of the sink's Rout and Gm expressions; planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the open list |
-| doc/ | the design review and notes on design failures met |
+| signoff/ | the configurations, the locked limits, the open list, and the crossing configurations that CI does not run |
+| doc/ | the design review, the measurements, block benches, the drawn core, corner crossings and notes on design failures met |
