@@ -35,6 +35,10 @@ def load(path):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise RecordError(f"{path} has {len(tops)} top cells, not one")
+
+    # an empty cell would read as clean on every rule
+    if all(region(layout, tops[0], layer).is_empty() for layer in (ACTIV, *METALS.values())):
+        raise RecordError(f"{path} holds no active area and no metal")
     return layout, tops[0]
 
 

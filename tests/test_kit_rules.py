@@ -100,3 +100,6 @@ def test_missing_and_garbled_layouts_fail(tmp_path):
     with pytest.raises(RecordError):
         check(garbled)
     assert main(["kit_rules", str(garbled)]) == 1
+    empty = write(tmp_path / "empty.gds", [(NWELL, (0, 0, 5, 5))])
+    with pytest.raises(RecordError, match="no active area and no metal"):
+        check(empty)
