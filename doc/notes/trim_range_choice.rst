@@ -13,3 +13,7 @@ Otherwise it reads the range that moves the current the right way (r1 where the 
 where it is low) and takes the range whose code lies nearer 32. At the crossed corners it then
 chooses r1 and r0, with codes 28 and 29, and all five trim rows are met. This costs a tester two
 more readings on such parts.
+
+The two range pins were later replaced by a 3-bit range code with eight settings about 1.088 apart,
+and the routine now picks the setting whose window holds the part (see
+:doc:`reference_range_code` and "Measurements", section "Trim").
