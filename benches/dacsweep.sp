@@ -39,10 +39,16 @@ echo "low_ua = $&low"
 echo "high_ua = $&high"
 
 * steps as a share of 5.0 uA
+* A dead or stuck DAC has no steps at all, so its step figures are withheld and the row fails.
 let step = (icol[1, 63] - icol[0, 62]) / 5e-6 * 100
 let largest = vecmax(step)
 let smallest = vecmin(step)
-echo "lsb_pct = $&largest"
-echo "min_step_pct = $&smallest"
+let alive = (low gt 2) * (high lt 12) * (high - low gt 1)
+if alive gt 0.5
+  echo "lsb_pct = $&largest"
+  echo "min_step_pct = $&smallest"
+else
+  echo "dacsweep: the output runs from $&low to $&high uA, so the DAC is not working"
+end
 .endc
 .end
