@@ -7,7 +7,7 @@ CONFIG := signoff/screenbias.toml
 CORNER ?= tt
 SIM := PATH=$(abspath build/venv/bin):$$PATH signoff sim $(CONFIG)
 
-.PHONY: all venv cells layout picture rules crossings refrange test signoff core typical pending sink ref refloop dac ota bank match rout loop startup power trim corerout
+.PHONY: all venv model cells layout picture rules crossings refrange test signoff core typical pending sink ref refloop dac ota bank match rout loop startup power trim corerout
 
 all: test signoff
 
@@ -17,6 +17,13 @@ build/venv/.done: requirements.txt
 	python3 -m venv build/venv
 	build/venv/bin/pip install --no-cache-dir -q -r requirements.txt
 	touch $@
+
+# the Verilog-A model of one column sink, compiled for ngspice
+model: build/model/sb_model.osdi
+
+build/model/sb_model.osdi: model/sb_model.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # the DAC netlist is typed out by its script; the committed copy must be current
 cells:

@@ -26,7 +26,7 @@ rb3 d3 t3 1k
 rb4 d4 t4 1k
 rb5 d5 t5 1k
 
-xdac vdd 0 pbias t0 t1 t2 t3 t4 t5 iout sb_dac
+xdac vdd 0 pbias t0 t1 t2 t3 t4 t5 iout dacline dacline sb_dac
 xrep iout iout vrep sb_sink
 vrepm vrep 0 0
 

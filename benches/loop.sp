@@ -16,7 +16,7 @@ rr2 high r2 1k
 
 * the macro's blocks and wire loads, as in cells/screenbias.spice, with the loop opened at the OTA output
 xref vdd 0 pbias nbias r0 r1 r2 sb_ref
-xdac vdd 0 pbias t0 t1 t2 t3 t4 t5 rep sb_dac
+xdac vdd 0 pbias t0 t1 t2 t3 t4 t5 rep dacline dacline sb_dac
 xcore vdd 0 nbias rep drive line col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14
 + col15 sb_core
 xcpbias_wire pbias 0 cparasitic c=20f

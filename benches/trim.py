@@ -18,11 +18,11 @@ PINS = ["t0", "t1", "t2", "t3", "t4", "t5"]
 # Bias nodes of the reference, the DAC line and the core's two inputs. Newton's first step from
 # zero fails on this macro, so every op falls back to gmin stepping (about 4 s). With these nodes
 # set from one solved op, an op at any code or setting converges directly in about 1 s.
-GUESSED = ["xdut.pbias", "xdut.nbias", "xdut.rep", "xdut.vg"]
+GUESSED = ["xdut.pbias", "xdut.nbias", "xdut.rep", "xdut.vg", "xdut.dacline"]
 GUESSED += [f"xdut.xref.{node}" for node in ("ngate", "pgate", "degen", "drive", "pmirror", "vgs", "casc_ref",
                                              "casc_out", "ref_low", "out_low", "amp_tail", "amp_mirror", "ready",
                                              "ready_n", "start", "start_mid", "boost", "kick_mid")]
-GUESSED += [f"xdut.xdac.{node}" for node in ("line", "shift", "comp", "dump")]
+GUESSED += [f"xdut.xdac.{node}" for node in ("shift", "comp", "dump")]
 
 
 def deck(header, netlist, guess=None):
