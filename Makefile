@@ -7,7 +7,7 @@ CONFIG := signoff/screenbias.toml
 CORNER ?= tt
 SIM := PATH=$(abspath build/venv/bin):$$PATH signoff sim $(CONFIG)
 
-.PHONY: all venv model cells layout picture rules crossings refrange test signoff core typical pending sink ref refloop dac ota bank match rout loop startup power trim corerout
+.PHONY: all venv model cells layout picture rules crossings refrange test signoff core typical pending sink ref refloop dac ota bank match rout loop startup power trim drift corerout
 
 all: test signoff
 
@@ -78,6 +78,13 @@ startup: venv layout
 	$(SIM) startup --corner $(CORNER)
 trim: venv layout
 	$(SIM) trim --corner $(CORNER) --samples 2
+# Outside CI: bank mean over -20 to 85 C at 1.08, 1.2 and 1.32 V after the tester's trim at 27 C and
+# 1.2 V, at each process corner (about 30 s each)
+drift: venv layout
+	for corner in tt ss_1v08_m20c ff_1v32_85c; do \
+	  $(SIM) drift --corner $$corner --at temp=27 --at vdd=1.2 --out build/drift/$$corner || exit 1; \
+	done
+
 corerout: venv layout
 	PATH=$(abspath build/venv/bin):$$PATH signoff sim signoff/sb_core.toml corerout --corner $(CORNER)
 
