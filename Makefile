@@ -7,7 +7,7 @@ CONFIG := signoff/screenbias.toml
 CORNER ?= tt
 SIM := PATH=$(abspath build/venv/bin):$$PATH signoff sim $(CONFIG)
 
-.PHONY: all venv model cells layout picture rules crossings refrange test signoff core typical pending sink ref refloop dac ota bank match rout loop startup power trim corerout
+.PHONY: all venv model flow logic register cells layout picture rules crossings refrange test signoff core typical pending sink ref refloop dac ota bank match rout loop startup power trim corerout
 
 all: test signoff
 
@@ -24,6 +24,10 @@ model: build/model/sb_model.osdi
 build/model/sb_model.osdi: model/sb_model.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# the stock OpenROAD flow on the trim register, in build/flow
+flow:
+	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} python3 benches/flow.py
 
 # the DAC netlist is typed out by its script; the committed copy must be current
 cells:
@@ -78,6 +82,10 @@ startup: venv layout
 	$(SIM) startup --corner $(CORNER)
 trim: venv layout
 	$(SIM) trim --corner $(CORNER) --samples 2
+logic: venv
+	$(SIM) logic --corner tt
+register: venv layout
+	$(SIM) register --corner tt
 corerout: venv layout
 	PATH=$(abspath build/venv/bin):$$PATH signoff sim signoff/sb_core.toml corerout --corner $(CORNER)
 

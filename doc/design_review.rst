@@ -154,6 +154,10 @@ line names its run.
      - The trim register holds the code but not the range, and no transistor run goes through it, so
        a reversed bit order passes every bench.
      - medium
-     - For the next step: the register holds the code and the range and resets to code 32 in setting
-       4, and the whole macro runs once through it in ngspice.
-     - Not built yet; sb_trim_reg and the logic rows stand in ``signoff/pending``.
+     - The register holds the code and the range and resets to code 32 in setting 4, and the whole
+       macro at tt runs once through it in ngspice (d_cosim with Icarus), from reset through a write
+       of code 40 in setting 6 to the row-select steps.
+     - Row function_register: the written bank mean over the reset one is 1.2714 against 1.2748
+       (0.27%, limit 2.5%, ``signoff sim`` register at tt, sb_core extracted). With the code bits
+       reversed it is 31.2% off (schematic run). The planted fault reversed_code_bits fails
+       logic_bench.
