@@ -30,6 +30,7 @@ WINDOW = 200e-9
 EDGE = 2e-9
 STEP_FALL, STEP_RISE, STEP_END = 0.0, 700e-9, 1300e-9
 
+# the bank bench's two pixel rows on each column, and the column wire
 PIXELS = """.subckt pixel_column col rsa rsb fda fdb vpix
 xfollower_a vpix fda source_a 0 sg13_hv_nmos w=2u l=0.5u
 xselect_a source_a rsa col 0 sg13_hv_nmos w=2u l=0.5u

@@ -48,7 +48,7 @@ synthesises to nine flip-flops with asynchronous reset or set.
 Benches
 -------
 
-Four runs cover the register. Each locked row is at the typical corner only, because the logic has
+Three benches cover the register. Each locked row is at the typical corner only, because the logic has
 no process corner of its own. The logic bench's figures come from the model and the register run's
 from transistors, with sb_core extracted and sb_ref and sb_dac as schematics.
 
