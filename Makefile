@@ -7,7 +7,7 @@ CONFIG := signoff/screenbias.toml
 CORNER ?= tt
 SIM := PATH=$(abspath build/venv/bin):$$PATH signoff sim $(CONFIG)
 
-.PHONY: all venv model cells layout picture rules crossings refrange test signoff core typical pending sink ref refloop dac ota bank match rout loop startup power trim corerout
+.PHONY: all venv model cells layout picture rules crossings refrange test signoff core dacarray typical pending sink ref refloop dac dacloop ota bank match rout loop startup power trim corerout
 
 all: test signoff
 
@@ -31,9 +31,10 @@ cells:
 	python3 cells/gen_sb_dac.py build/cells/sb_dac.spice
 	diff -u cells/sb_dac.spice build/cells/sb_dac.spice
 
-# the drawn core; the whole-macro benches simulate its extracted netlist
+# the drawn core and DAC; the whole-macro benches simulate their extracted netlists
 layout:
 	$(KLAYOUT) -r layout/sb_core.py
+	$(KLAYOUT) -r layout/sb_dac.py
 
 picture: layout
 	$(KLAYOUT) -r layout/picture.py
@@ -43,7 +44,7 @@ test: venv
 
 # LU.b and the wide-line spacing rules, measured by our own script on every drawn layout
 rules: venv layout
-	$(PYTHON) -m measure.kit_rules build/gds/sb_core.gds
+	$(PYTHON) -m measure.kit_rules build/gds/sb_core.gds build/gds/sb_dac.gds
 
 # every check, as CI runs it
 signoff: venv layout
@@ -53,9 +54,13 @@ signoff: venv layout
 core: venv layout
 	PATH=$(abspath build/venv/bin):$$PATH signoff run signoff/sb_core.toml
 
+# the DAC's own configuration: DRC, LVS, extraction and dac_lsb
+dacarray: venv layout
+	PATH=$(abspath build/venv/bin):$$PATH signoff run signoff/sb_dac.toml
+
 # the macro at the typical corner, with every figure it prints
 typical: venv layout
-	for bench in bank match rout loop power startup; do $(SIM) $$bench --corner tt || exit 1; done
+	for bench in bank match rout loop dacloop power startup; do $(SIM) $$bench --corner tt || exit 1; done
 	$(SIM) trim --corner tt --samples 2
 
 pending:
@@ -72,7 +77,7 @@ dac:
 	$(SIM) dacblock --corner $(CORNER)
 ota:
 	$(SIM) otablock --corner $(CORNER)
-bank match rout loop power: venv layout
+bank match rout loop dacloop power: venv layout
 	$(SIM) $@ --corner $(CORNER)
 startup: venv layout
 	$(SIM) startup --corner $(CORNER)

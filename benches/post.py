@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.capacitance import capacitors, net_totals  # noqa: E402
-from measure.loop import loop_gain, phase_margin  # noqa: E402
+from measure.loop import loop_gain, phase_margin, worst_margin  # noqa: E402
 from measure.records import RecordError, columns_like, read_table  # noqa: E402
 from measure.settle import recovery  # noqa: E402
 from measure.spread import CURRENT_WINDOW, matching, output_resistance  # noqa: E402
@@ -58,11 +58,12 @@ def power(folder):
     return {"idd_ua": idle * 1e6, "mean_ua": mean * 1e6}
 
 
-def loop(folder):
-    voltage = read_table(folder / "loop_voltage.txt")
-    current = read_table(folder / "loop_current.txt")
+def tian(folder, tag):
+    """Phase margin from the records TAG_voltage.txt and TAG_current.txt of a double injection."""
+    voltage = read_table(folder / f"{tag}_voltage.txt")
+    current = read_table(folder / f"{tag}_current.txt")
     frequency = voltage["frequency"]
-    if not np.allclose(frequency, current["frequency"]):
+    if frequency.size != current["frequency"].size or not np.allclose(frequency, current["frequency"]):
         raise RecordError("the two injections were swept over different frequencies")
     drive = voltage["va_re"] + 1j * voltage["va_im"]
     load = voltage["vb_re"] + 1j * voltage["vb_im"]
@@ -70,6 +71,32 @@ def loop(folder):
     tv = -drive / load
     ti = -through / (through + 1)
     return phase_margin(frequency, loop_gain(tv, ti))
+
+
+def loop(folder):
+    return tian(folder, "loop")
+
+
+# (range setting, code) of every dacloop case: the reset state and both ends of the range
+DAC_LOOP_CASES = [(4, 32), (0, 32), (7, 32)]
+
+
+def dacloop(folder, cases=DAC_LOOP_CASES):
+    margins = {}
+    for setting, code in cases:
+        tag = f"dacloop_s{setting}_c{code}"
+
+        # a dead DAC has no loop to speak of, so its current must be in the sinks' range first
+        current = read_table(folder / f"{tag}_op.txt")["i(vdacout)"]
+        if current.size != 1 or not CURRENT_WINDOW[0] <= current[0] <= CURRENT_WINDOW[1]:
+            raise RecordError(f"setting {setting}, code {code}: the DAC gives {current * 1e6} uA, so it is not running")
+        margins[(setting, code)] = tian(folder, tag)
+
+    (setting, code), worst = worst_margin(margins)
+    result = {"pm_deg": worst["pm_deg"], "ugf_mhz": worst["ugf_mhz"], "pm_setting": setting, "pm_code": code}
+    for (setting, code), each in margins.items():
+        result[f"pm_s{setting}_c{code}_deg"] = each["pm_deg"]
+    return result
 
 
 def start(folder):
@@ -102,6 +129,7 @@ BENCHES = {
     "corerout": corerout,
     "power": power,
     "loop": loop,
+    "dacloop": dacloop,
     "startup": start,
 }
 

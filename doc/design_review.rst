@@ -145,11 +145,14 @@ line names its run.
        bench passes a loop with 20 degrees of margin.
      - medium
      - The refloop command bench opens each loop of sb_ref at one device terminal in a copy of the
-       cell taken from the netlist, and runs Tian's injection at all eight range settings. The DAC's
-       loop is for the next step, when the DAC is drawn.
+       cell taken from the netlist, and runs Tian's injection at all eight range settings. The DAC
+       brings its follower output (drive) and its unit gate line (line) out as two pins, and the
+       dacloop bench opens the loop between them in the whole macro, with the DAC and core extracted,
+       in the reset state and at range settings 0 and 7.
      - CI refloop: 57.3 deg at worst (ss_1v08_m20c, Vgs loop, setting 0), 57.3 to 64.9 deg over the
-       seven corners (row 45 deg). ``make crossings``: 52.8 deg at ss, 1.32 V, -20 C. dac_loop_pm stands
-       in ``signoff/pending``.
+       seven corners (row 45 deg). ``make crossings``: 52.8 deg at ss, 1.32 V, -20 C. dacloop with
+       ``signoff sim``: 71.4, 73.2 and 68.7 deg at tt, ss_1v08_m20c and ff_1v32_85c, setting 7 the
+       worst at each (see :doc:`dac_layout`).
    * - T5
      - The trim register holds the code but not the range, and no transistor run goes through it, so
        a reversed bit order passes every bench.
