@@ -167,8 +167,9 @@ names and the trim bench can put its nodesets on ``xdut.xdac.shift``, ``comp`` a
 Rules
 -----
 
-Every N+ area lies in the NMOS row, within a few um of a substrate tie, and every PMOS within 1 um
-of an N-well tie strip, so LU.b holds with room to spare. The only Metal1 lines wider than 0.3 um
+Every N+ area lies in the NMOS row, which has a substrate tie beside every pair of devices, so
+LU.b holds with room to spare. Every PMOS of the array lies within 1 um of an N-well tie strip, and
+the PMOS row has a well tie beside every four devices. The only Metal1 lines wider than 0.3 um
 are the vdd and gate buses, which keep at least 0.25 um from any other Metal1. ``make rules``
 reports zero on every count for both layouts.
 
@@ -218,3 +219,11 @@ recovery and 4.970 uA of bank mean after its trim search, as with the schematic 
 The trim bench with two samples gives lsb_pct 0.999 to 1.021% and mean_err_pct 0.115 to 0.122%.
 They take 193 and 102 s of CPU, against 117 and 70 s with the schematic DAC (see
 :doc:`notes/dac_extracted_time`).
+
+The other whole-macro benches also ran once at tt with the extracted DAC and core
+(``signoff sim signoff/screenbias.toml BENCH --corner tt``). They give 85.6 deg on the OTA loop,
+151.0 uA of supply current, a matching sigma of 0.161 to 0.245% over ten samples, and a start-up
+within 1.30 us of the 1.08 V crossing on the 1 us ramp (1.23 to 1.46 us over ten samples) and 0
+on the 1 ms ramp. The untrimmed bank mean spreads by 0.79% (sigma over mean, ten samples), against
+0.85% with the schematic DAC, so the stretch row bank_mean_spread is still missed (see
+:doc:`notes/bank_mean_spread`).
