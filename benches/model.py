@@ -19,22 +19,18 @@ COLUMNS = 16
 TEMPERATURES = (-20.0, 27.0, 85.0)
 MIDDLE_CODE = 32
 
-# Every code at the corner's own temperature, where the model meets the transistors, and every
-# ninth code (0, 9 .. 63) at the other two, which only set the temperature coefficients.
-COARSE_STEP = 9
-
-
-def dac_codes(temperature, corner_temp):
-    step = 1 if abs(temperature - corner_temp) < 0.5 else COARSE_STEP
-    return np.arange(0, CODES, step)
+# The DAC bench reads every ninth code (0, 9 .. 63). Each code change costs a gmin stepping run
+# (doc/notes/model_fit.rst), and the comparison with the macro checks every code anyway.
+DAC_CODES = np.arange(0, CODES, 9)
 
 # Columns 0 to 4, 5 to 10 and 11 to 15 are held at the three column voltages at once. At DC the
 # sinks share only the gate line, which the OTA holds, so one sweep serves all three.
 HOLDS = {"low": (0.45, range(0, 5)), "mid": (0.675, range(5, 11)), "high": (0.9, range(11, 16))}
 
-# A failed Newton step at a code change costs a gmin stepping run whatever itl2 is, so a short
-# itl2 reaches it sooner. It halves the run time and leaves the tolerances as they are.
-OPTIONS = ".options itl2=12"
+# Newton fails at most code changes on the DAC's unit stacks and falls back to gmin stepping. A
+# short itl2 reaches the fallback sooner, and KLU factors the large matrix faster. Neither option
+# touches the tolerances.
+OPTIONS = ".options itl2=12 klu"
 
 
 def pins(supply):
@@ -57,10 +53,10 @@ def pins(supply):
 def dac_deck(header, netlist, supply, corner_temp):
     sweeps = []
     for temperature in TEMPERATURES:
-        step = np.diff(dac_codes(temperature, corner_temp))[0]
-        sweeps += [f"option temp={temperature:g}", f"alter vcode dc={MIDDLE_CODE}", f"dc vcode 0 63 {step}",
+        sweeps += [f"option temp={temperature:g}", f"dc vcode 0 63 {DAC_CODES[1]}",
                    f"wrdata dac_{temperature:g}.txt i(vrepm) v(iout)", "destroy all"]
-    sweeps += [f"option temp={corner_temp:g}", "dc vrange 0 7 1", "wrdata dac_range.txt i(vrepm)"]
+    sweeps += [f"option temp={corner_temp:g}", f"alter vcode dc={MIDDLE_CODE}", "dc vrange 0 7 1",
+               "wrdata dac_range.txt i(vrepm)"]
     return f"""* model: sb_ref feeding sb_dac into a diode-connected sink, over the codes and range settings
 .include {header}
 .include {netlist}
@@ -201,9 +197,8 @@ def fit(folder, header, netlist, supply, corner_temp):
     simulate(folder, "dac", dac_deck(header, netlist, supply, corner_temp))
     units = []
     for temperature in TEMPERATURES:
-        codes = dac_codes(temperature, corner_temp)
-        table = sweep(folder, f"dac_{temperature:g}.txt", "i(vrepm)", codes.size)
-        units.append(unit_current(codes, table["i(vrepm)"]))
+        table = sweep(folder, f"dac_{temperature:g}.txt", "i(vrepm)", DAC_CODES.size)
+        units.append(unit_current(DAC_CODES, table["i(vrepm)"]))
     parameters = temperature_fit(TEMPERATURES, units)
     parameters |= range_factors(sweep(folder, "dac_range.txt", "i(vrepm)", SETTINGS)["i(vrepm)"])
 
