@@ -119,7 +119,7 @@ wrdata sink.txt i(vfeed) v(rep) {names}
 
 def compare_deck(header, netlist, supply, card):
     ports = " ".join(f"col{k}" for k in range(COLUMNS))
-    columns, models, names = [], [], []
+    columns, models = [], []
     for label, (volts, members) in HOLDS.items():
         columns.append(f"vhold_{label} hold_{label} 0 {volts}")
         for k in members:
@@ -228,17 +228,17 @@ def compare(folder, header, netlist, supply, card_path):
     for record, count, figure in (("compare_codes.txt", CODES, "err_code_pct"),
                                   ("compare_range.txt", SETTINGS, "err_range_pct")):
         table = sweep(folder, record, "i(vm0)", count)
-        worst = (-1.0, None)
+        worst, where = -1.0, None
         for label, (volts, members) in HOLDS.items():
             model = table.get(f"i(vmodel_{label})")
             if model is None:
                 raise RecordError(f"{record} has no model current at {volts} V")
             for k in members:
                 error, step = worst_error(model, table[f"i(vm{k})"])
-                if error > worst[0]:
-                    worst = (error, (step, k))
-        figures[figure] = worst[0]
-        figures[figure.replace("_pct", "_at")] = worst[1][0]
+                if error > worst:
+                    worst, where = error, step
+        figures[figure] = worst
+        figures[figure.replace("_pct", "_at")] = where
     return figures
 
 
