@@ -24,7 +24,8 @@ not help either, and the transient stopped on a time step too small at ss_1v08_m
 What the bench does now:
 
 - ``.options itl2=12``: a failing point reaches gmin stepping after 12 iterations instead of 50.
-  The 64-code sweep of the macro at tt took 73 s instead of 143 s. Shorter limits were slower again (16 codes took 110 s at itl2=6 and 17.5 s at itl2=12).
+  The 64-code sweep of the macro at tt took 73 s instead of 143 s. Shorter limits were slower
+  again (16 codes took 110 s at itl2=6 and 17.5 s at itl2=12).
 - ``.options klu``: equal at tt, and 174 s against 266 s for the comparison at ss_1v08_m20c.
 - The three column voltages are held on three groups of columns in one sweep, because the sinks share
   only the OTA-held gate line at DC.
