@@ -55,8 +55,8 @@ vm14 wire14 col14 0
 rcol15 hold wire15 1k
 vm15 wire15 col15 0
 
-* a step of at most 1/200 of the ramp, and never over 50 ns
-.tran 1n {tend} 0 {min(ramp/200, 50n)}
+* a step of at most 1/50 of the ramp, and never over 500 ns
+.tran 1n {tend} 0 {min(ramp/50, 500n)}
 
 .control
 * live state at full supply, which the ramp must reach

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.ngpipe import Session  # noqa: E402
-from measure.records import RecordError  # noqa: E402
+from measure.records import RecordError, read_table  # noqa: E402
 from measure.trim import CODES, NOMINAL, TARGET, linearity, pins, trim  # noqa: E402
 
 COLUMNS = 16
@@ -25,15 +25,28 @@ GUESSED += [f"xdut.xref.{node}" for node in ("ngate", "pgate", "degen", "drive",
 GUESSED += [f"xdut.xdac.{node}" for node in ("shift", "comp", "dump")]
 
 
+# Newton often fails where the code changes in the sweep, and each failure falls back to gmin
+# stepping. A short itl2 reaches it sooner, and KLU makes every step cheaper.
+OPTIONS = ".options itl2=12 klu"
+
+
 def deck(header, netlist, guess=None):
     columns = "\n".join(f"rcol{k} hold wire{k} 1k\nvm{k} wire{k} col{k} 0" for k in range(COLUMNS))
     ports = " ".join(f"col{k}" for k in range(COLUMNS))
     nodesets = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in (guess or {}).items())
-    drives = "\n".join(f"v{pin} drive_{pin} 0 0\nr{pin} drive_{pin} {pin} 1k" for pin in PINS + ["r0", "r1", "r2"])
+    # Each code pin's level is its tester source plus that bit of vcode, which stays at 0 unless
+    # the 64 codes are read in one DC sweep.
+    drives = "\n".join(f"v{pin} level_{pin} 0 0\n"
+                        f"b{pin} drive_{pin} 0 v = v(level_{pin}) + {{vdd}} * (floor((v(code) + 0.25) / {2 ** bit})"
+                        f" - 2 * floor((v(code) + 0.25) / {2 ** (bit + 1)}))\n"
+                        f"r{pin} drive_{pin} {pin} 1k" for bit, pin in enumerate(PINS))
+    drives += "\nvcode code 0 0\n"
+    drives += "\n".join(f"v{pin} drive_{pin} 0 0\nr{pin} drive_{pin} {pin} 1k" for pin in ("r0", "r1", "r2"))
     return f"""* trim: the macro on the tester, columns held at 0.675 V
 .include {header}
 .include {netlist}
 .include {ROOT}/cells/screenbias.spice
+{OPTIONS}
 vsup vdd 0 {{vdd}}
 vhold hold 0 0.675
 {columns}
@@ -49,6 +62,7 @@ class Tester:
         self.session = session
         self.supply = supply
         self.readings = 0
+        self.stepped = False
 
     def drive(self, code, setting):
         """The alter commands that put a code and range setting on the pins."""
@@ -67,10 +81,28 @@ class Tester:
             raise RecordError(f"no voltage for {missing[0]}")
         return {node: found[f"v({node})"] for node in GUESSED}
 
+    def sweep(self, setting, folder):
+        """Bank mean in A at every code of a range setting, from one DC sweep of vcode."""
+        commands = self.drive(0, setting)
+        commands += ["dc vcode 0 63 1", "let mean = (" + " + ".join(f"i(vm{k})" for k in range(COLUMNS)) + f") / {COLUMNS}",
+                     "set wr_vecnames", "set wr_singlescale", "wrdata sweep.txt mean", "print length(mean)"]
+        found = self.session.values(*commands)
+        if found.get("length(mean)") != CODES:
+            raise RecordError(f"the code sweep gave {found.get('length(mean)')} points, not {CODES}")
+        table = read_table(folder / "sweep.txt")
+        if "mean" not in table or len(table["mean"]) != CODES:
+            raise RecordError("sweep.txt holds no bank mean for every code")
+        codes = table[next(iter(table))]
+        if any(abs(value - index) > 1e-6 for index, value in enumerate(codes)):
+            raise RecordError("sweep.txt does not run from code 0 to 63")
+        return list(table["mean"])
+
     def read(self, code, setting):
         """Bank mean in A at a code and range setting: the summed column current over 16."""
         names = [f"i(vm{k})" for k in range(COLUMNS)]
+        start = len(self.session.log)
         found = self.session.values(*self.drive(code, setting), "op", "print " + " ".join(names))
+        self.stepped |= any("gmin stepping" in line for line in self.session.log[start:])
         missing = [name for name in names if name not in found]
         if missing:
             raise RecordError(f"no current for {missing[0]} at code {code}")
@@ -99,7 +131,13 @@ def main():
         try:
             tester = Tester(session, supply)
             code, setting, mean = trim(tester.read)
-            means = [tester.read(each, setting) for each in range(CODES)]
+            # An op that needed gmin stepping here will need it at most codes, at about 4 s each,
+            # so such a part is swept in one DC sweep instead, which gives the same means within
+            # the solver's tolerance.
+            if tester.stepped:
+                means = tester.sweep(setting, folder)
+            else:
+                means = [tester.read(each, setting) for each in range(CODES)]
         finally:
             session.close()
             log += session.log

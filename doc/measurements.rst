@@ -34,6 +34,11 @@ ramp. The figure is the time from the supply crossing 1.08 V to the last moment 
 outside a 1% band around its final current, or 0 where every sink is already in the band at the
 crossing. On the 1 ms ramp the currents settle before 1.08 V, so 0 is the normal answer there.
 
+The time step is at most 1/50 of the ramp and never over 500 ns, so 20 ns on the fast ramp. At
+ss_1v08_m20c this moved the figure by 2 ns (2.127 to 2.125 us) and the worst of ten samples by 7 ns
+against 1/200 of the ramp, while each run took half the CPU time. On the slow ramp the earlier 50 ns
+bound made a run take about 250 s, and 500 ns gives the same 0.
+
 A reference that never starts leaves a steady leakage, which would pass a plain band test. The deck
 therefore records the operating point at full supply first, and a final current more than 5% away
 from it, or outside 2 to 12 uA, is refused and counts as settling over the whole record.
@@ -70,8 +75,18 @@ Newton's first step from zero fails on the whole macro, so every plain op falls 
 stepping, which costs about 4 s on the extracted core. The trim bench therefore solves one op at the
 reset state (code 32, setting 4) in a first ngspice session, and starts the tester's session with
 ``.nodeset`` lines for the reference's bias nodes, the DAC line, pbias, nbias, rep and vg at those
-values. Every later op then converges directly in about 1 s. The same mismatch draw is used in both
-sessions, and the currents agree with the plain ops to within 1 ppm at the codes checked.
+values. For about half of the mismatch draws every later op then converges directly in about 1 s.
+The same mismatch draw is used in both sessions, and the currents agree with the plain ops to within
+1 ppm at the codes checked.
+
+For the other half, Newton fails from the nodesets at most codes and each op again costs a gmin
+stepping run, so a sample took up to 460 s of CPU. The failures follow the DAC's long PMOS stacks in
+their shared vdd well (see :doc:`notes/model_bench_runtime`), and neither more nodesets, rshunt down
+to 1e11 ohm, itl1, gminsteps, pivtol nor pivrel removed them. When any of the tester's reads needed
+gmin stepping, the bench therefore reads the 64 codes in one DC sweep of a code source whose bits
+are added to the pins' levels, with itl2 set to 12 and the KLU solver, as the model bench does. On
+three samples at tt (one of them such a draw), reading the codes by ops and by the sweep gave the
+same five figures to five digits, and the slow sample took 91 s, against 464 s by ops in a CI run.
 
 The bank and rout decks trim the macro before they measure, because at a corner where the untrimmed
 current is low, code 32 slews the column more slowly and tells nothing about a trimmed part.

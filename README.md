@@ -27,7 +27,8 @@ the gate line.
                              |  |     out |--> out  |   16 x sb_sink, a dummy at each end  |--> col0..col15
                              |  +---------+    vg --+--> gate line                         |
                              +-------------------------------------------------------------+
-                  out and vg are joined in cells/screenbias.spice, so a bench can open the loop there
+                  out and vg are joined in cells/screenbias.spice, so a bench can open the loop there,
+                  and so are the DAC's follower output (drive) and its unit gate line (line)
 ```
 
 ## How it works
@@ -46,6 +47,10 @@ three 0.5/10 um PMOS in series at about 49 nA. 72 units always feed the output, 
 groups of 1 to 32 units are steered to the output or to a dump, so code 0 gives about 3.5 uA and code
 63 about 6.6 uA.
 
+The DAC is drawn as a unit array inside a ring of dummy units, with the 50-unit reference in the
+middle and each binary group placed in pairs mirrored through the centre, so that a linear gradient
+cancels in every group (see "Drawn DAC" in doc/).
+
 The DAC current flows into a diode-connected replica sink in the middle of the bank. A two-stage
 Miller OTA with an NMOS input pair copies the replica's gate voltage onto the gate line of the 16
 sinks (about 23 pF). Its output stage (about 1.2 mS) drains the charge that the column steps couple
@@ -54,6 +59,10 @@ bench simulates its extracted netlist.
 
 A tester reads the bank mean at codes 16 and 48, picks the range setting whose window holds the part,
 trims the code by interpolation and verifies it. The method is in "Measurements" (doc/), section "Trim".
+The result goes into the trim register, sb_trim_reg, which resets to code 32 in setting 4 (see "Trim
+register" in doc/). The Verilog-A model gives each sink current from the code, the range setting, the
+column voltage and the temperature, with its parameters taken from block benches at each corner
+(see "Model" in doc/). The datasheet is doc/datasheet.rst.
 
 ### Ports
 
@@ -68,12 +77,14 @@ trims the code by interpolation and verifies it. The method is in "Measurements"
 | block | file | ports |
 |---|---|---|
 | sb_ref | cells/sb_ref.spice | vdd vss pbias nbias r0 r1 r2 |
-| sb_dac | cells/sb_dac.spice, typed out by cells/gen_sb_dac.py | vdd vss pbias t0 t1 t2 t3 t4 t5 iout |
+| sb_dac | cells/sb_dac.spice, typed out by cells/gen_sb_dac.py, drawn by layout/sb_dac.py | vdd vss pbias t0 t1 t2 t3 t4 t5 iout drive line |
 | sb_core | cells/sb_core.spice, drawn by layout/sb_core.py | vdd vss nbias rep out vg col0 .. col15 |
 | sb_ota | cells/sb_ota.spice, inside sb_core | vdd vss nbias inp inn out |
 | sb_bank | cells/sb_bank.spice, inside sb_core | col0 .. col15 rep vg vss |
 | sb_sink | cells/sb_sink.spice, inside sb_bank | d g s |
 | screenbias | cells/screenbias.spice, with estimated wire loads on pbias and nbias | vdd vss col0 .. col15 t0 .. t5 r0 r1 r2 |
+| sb_trim_reg | rtl/sb_trim_reg.sv | clk rst_n we d[8:0] q[8:0], q[5:0] to t0 .. t5 and q[8:6] to r0 .. r2 |
+| sb_model | model/sb_model.va, Verilog-A, one column sink | col vss t0 .. t5 r0 r1 r2 |
 
 ## Results
 
@@ -120,39 +131,49 @@ The open items, with their reasons, are in `signoff/pending`, which CI prints at
 
 ## Sign-off and tools
 
-The project needs these tools on the machine: ngspice 45 with OSDI, KLayout with the IHP PCells, the
-IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with venv (numpy, scipy, pytest, matplotlib and klayout
-come from PyPI), GNU make and patch, and `signoff`, the project's sign-off command. `signoff run`
-runs every bench at every corner, checks the drawn core's DRC and LVS, and holds each figure to the
-specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
-everything that failed is on the open list, which is the state of this macro until the model, the
-trim register and the DAC layout exist.
+The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus
+Verilog (iverilog and vvp, with ngspice's ivlng bridge), Yosys, OpenROAD with the ORFS flow under
+`FLOW_HOME` (default /opt/orfs/flow), KLayout with the IHP PCells, the IHP SG13G2 kit under
+`PDK_ROOT`, Python 3.11 with venv (numpy, scipy, pytest, matplotlib and klayout come from PyPI), GNU
+make and patch, and `signoff`, the project's sign-off command. `signoff run` runs every bench at
+every corner, checks the drawn blocks' DRC and LVS, and holds each figure to the specification. Only
+its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is
+on the open list, `signoff/pending`.
 
 On a fresh machine, from the project's root:
 
 ```
-make test         # the measurement tests
-make layout       # build/gds/sb_core.gds from layout/sb_core.py
-make rules        # our own measure of LU.b and the wide-line spacing rules on the layout
+make test         # the measurement tests (the README's test command)
+make model        # build/model/sb_model.osdi from model/sb_model.va
+make layout       # build/gds/sb_core.gds and build/gds/sb_dac.gds
+make rules        # our own measure of LU.b and the wide-line spacing rules on both layouts
 make typical      # the macro at the typical corner, every bench, every figure printed
 make core         # the drawn core's own configuration: DRC, LVS, extraction, core_rout
+make logic        # the register around the model, and its Icarus reset test
+make flow         # the kit's OpenROAD flow on the register, with its slack and violations
 ```
 
-`.ci/run` builds the Python environment, checks the generated DAC netlist against its script, draws
-the core, runs `make test` and `make rules`, and then `signoff run` on each configuration in
-`signoff/`. One bench at one corner runs with, for example, `make bank CORNER=ss_1v08_m20c`. Runs
-too long for CI are make targets: `make crossings` (the trim rows at fifteen MOS and rppd corners,
-and every block at the crossings of supply and temperature, recorded in "Corner crossings" in doc/)
-and `make refrange` (the reference at every setting and corner pair).
+`.ci/run` builds the Python environment and the model, checks the generated DAC netlist against its
+script, draws both blocks, runs `make test` and `make rules`, and then `signoff run` on each
+configuration in `signoff/`. One bench at one corner runs with, for example, `make bank
+CORNER=ss_1v08_m20c`. Runs too long for CI are make targets: `make crossings` (the trim rows at
+fifteen MOS and rppd corners, and every block at the crossings of supply and temperature, recorded in
+"Corner crossings" in doc/), `make refrange` (the reference at every setting and corner pair) and
+`make drift` (the bank mean over temperature and supply after the trim at 27 C, in the datasheet).
+`build/venv/bin/python doc/plots.py RUN DRIFT NAME` redraws the datasheet's plots and figure tables
+from the records of a sign-off run.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the script that types out the DAC |
-| layout/ | the KLayout script that draws sb_core, and the one that draws its picture |
-| benches/ | ngspice decks, the trim search sourced by the bank and rout decks, the post-processing entry point, and the trim and refloop command benches |
-| measure/ | the measurements (settling, start-up, spread, loop gain, trim routine, netlist probes, capacitance, kit rules) |
-| tests/ | pytest tests of the measurements and of the sink's Rout and Gm expressions; planted faults in tests/faults/ |
+| model/ | the Verilog-A model of one column sink |
+| rtl/ | the trim register |
+| flow/ | the ORFS design configuration of the trim register |
+| layout/ | the KLayout scripts that draw sb_core and sb_dac, and the one that draws their pictures |
+| benches/ | ngspice decks, the trim search sourced by the bank and rout decks, the post-processing entry point, and the command benches (trim, refloop, model, logic, register, flow, drift) |
+| measure/ | the measurements (settling, start-up, spread, loop gain, trim routine, netlist probes, capacitance, kit rules, model fit, register readings) |
+| tests/ | pytest tests of the measurements and of the sink's Rout and Gm expressions, the register's Icarus reset test in tests/rtl/, planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits, the open list, and the crossing configurations that CI does not run |
-| doc/ | the design review, the measurements, block benches, the drawn core, corner crossings and notes on design failures met |
+| doc/ | the datasheet and its plot script, the design review, the measurements, block benches, both layouts, the model, the trim register, corner crossings and notes on design failures met |
