@@ -88,7 +88,7 @@ Operating conditions
 Performance
 -----------
 
-Every figure below comes from RUN_NAME. The whole-macro benches simulate the extracted netlists of
+Every figure below comes from the CI run of commit af1b65a (``.ci/run`` on a clean clone, 24 min 42 s on 8 cores). The whole-macro benches simulate the extracted netlists of
 sb_core and sb_dac and the schematic of sb_ref. signoff labels these runs "met on the schematic",
 because sb_ref is not drawn. Current figures (recovery, rout, trim mean, model, register) are after
 trim, and the matching figures are before it. Each sampled row gives its worst value over the
@@ -96,7 +96,179 @@ samples at that corner (ten at tt, ss and ff, three at the crossed corners). The
 (1.2 V, 27 C), ss (ss MOS, wcs passives, 1.08 V, -20 C), ff (ff MOS, bcs passives, 1.32 V, 85 C),
 and four MOS against rppd crossings at 1.2 V and 27 C.
 
-SUMMARY
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst figure
+     - where
+     - source
+   * - function_tt
+     - at most 150 ns
+     - 103.3 ns
+     - tt
+     - extracted core and DAC, sb_ref schematic
+   * - recovery
+     - at most 150 ns
+     - 113.3 ns
+     - ss_1v08_m20c (95.7 to 103.4 elsewhere)
+     - extracted core and DAC, sb_ref schematic
+   * - recovery_fast (stretch)
+     - at most 100 ns
+     - 113.3 ns, missed at 6 of 7 corners (best 95.7)
+     - ss_1v08_m20c
+     - extracted core and DAC, sb_ref schematic
+   * - matching, before trim
+     - at most 0.5%
+     - 0.245%
+     - tt, sample 4 of 10
+     - extracted core and DAC, sb_ref schematic
+   * - bank_mean_spread (own, stretch)
+     - at most 0.4%
+     - 0.789%, missed
+     - tt, 10 samples
+     - extracted core and DAC, sb_ref schematic
+   * - rout, after trim
+     - at most 5%
+     - 1.77%
+     - ss_1v08_m20c
+     - extracted core and DAC, sb_ref schematic
+   * - trim_low
+     - at most 3.75 uA
+     - 3.665 uA
+     - ss_1v08_m20c, 10 samples at each corner
+     - extracted core and DAC, sb_ref schematic
+   * - trim_high
+     - at least 6.25 uA
+     - 6.603 uA
+     - tt
+     - extracted core and DAC, sb_ref schematic
+   * - trim_lsb
+     - at most 1.2%
+     - 1.081%
+     - ss_1v08_m20c
+     - extracted core and DAC, sb_ref schematic
+   * - trim_monotonic
+     - at least 0%
+     - 0.865%
+     - tt
+     - extracted core and DAC, sb_ref schematic
+   * - trim_mean, after trim
+     - at most 1.5%
+     - 0.477%
+     - ss_1v08_m20c
+     - extracted core and DAC, sb_ref schematic
+   * - trim rows at the crossings (own)
+     - as above
+     - 3.705 uA, 6.415 uA, 1.036%, 0.855%, 0.425%
+     - sf_rbcs, ff_rtyp, sf_rbcs, ff_rwcs, ff_rwcs; 3 samples each
+     - extracted core and DAC, sb_ref schematic
+   * - phase_margin
+     - at least 55 deg
+     - 83.6 deg
+     - ff_1v32_85c
+     - extracted core and DAC, sb_ref schematic
+   * - ref_loops_pm
+     - at least 45 deg
+     - 57.3 deg
+     - ss_1v08_m20c
+     - sb_ref schematic
+   * - dac_loop_pm
+     - at least 45 deg
+     - 68.7 deg
+     - ff_1v32_85c
+     - extracted core and DAC, sb_ref schematic
+   * - startup, 1 us and 1 ms ramps
+     - at most 5 us
+     - 2.13 us (0 on the 1 ms ramp)
+     - ss_1v08_m20c
+     - extracted core and DAC, sb_ref schematic
+   * - startup_mismatch (own), 1 us ramp
+     - at most 5 us
+     - 2.31 us
+     - ss_1v08_m20c, 10 samples at each of tt, ss, ff
+     - extracted core and DAC, sb_ref schematic
+   * - power
+     - at most 250 uA
+     - 151.0 uA
+     - tt
+     - extracted core and DAC, sb_ref schematic
+   * - model
+     - at most 2%
+     - 0.557%
+     - ss_rbcs_27c (0.327 at tt)
+     - model against the macro
+   * - model_tt (own)
+     - at most 2%
+     - 0.327%
+     - tt
+     - model against the macro
+   * - logic_bench
+     - 0 failures
+     - 0 of 36 checks
+     - tt
+     - RTL and model
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - tt
+     - RTL in Icarus
+   * - function_register (own)
+     - at most 2.5%
+     - 0.267%
+     - tt
+     - macro, register in Icarus
+   * - register_recovery (own)
+     - at most 150 ns
+     - 83.1 ns (code 40, setting 6)
+     - tt
+     - macro, register in Icarus
+   * - flow_setup
+     - at least 0 ns
+     - 5.315 ns
+     - slow Liberty, 5% derate
+     - routed register
+   * - flow_hold
+     - at least 0 ns
+     - 0.106 ns
+     - fast Liberty, 5% derate
+     - routed register
+   * - flow_route
+     - 0 violations
+     - 0
+     - 
+     - routed register
+   * - core_rout (signoff/sb_core.toml)
+     - at most 5%
+     - 1.767%
+     - ss_1v08_m20c
+     - extracted sb_core alone
+   * - dac_lsb (signoff/sb_dac.toml)
+     - at most 1.2%
+     - 1.039%
+     - ss_1v08_m20c (0.980 tt, 0.885 ff)
+     - extracted sb_dac with sb_ref
+
+Every binding row is met at every corner it names, and ``signoff run`` ends in SIGNOFF PASS on all
+three configurations. The two stretch rows are missed. recovery_fast is limited by the falling edge
+at the slow, cold corner, where the column slews for about 90 ns before it reaches 0.45 V.
+bank_mean_spread is the spread of the untrimmed bank mean between instances, which the tester's
+trim removes, and which is set by the OTA's offset and the reference's matched area (see
+:doc:`notes/bank_mean_spread`).
+
+The matching row counts each bank around its own mean, which is the column-to-column pattern that a
+sensor sees: 0.245% at worst over ten instances. Pooled over all 160 sinks of the same ten instances
+around one mean, the sigma is 0.778% before trim, because each instance's own mean shift (0.789%
+between instances) adds to it. The tester's trim removes that shift for each part.
+
+After the trim at 27 C and 1.2 V the bank mean falls with temperature by about 1.4% for every 10 C,
+from about +6% at -20 C to about -9% at 85 C, and it moves by 0.6% at most between 1.08 and 1.32 V
+(table below the corner table). This follows the Vgs/rppd current of the reference and agrees with
+the model's fitted tc1 of -1300 to -1560 ppm/C at the three main corners. No row of the
+specification bounds the absolute current over temperature, so the datasheet only states it. A
+part that needs 5.0 uA at another temperature can be trimmed there, since the register holds any
+code and setting.
 
 .. include:: datasheet_figures.rst
 
@@ -107,22 +279,22 @@ Curves
 
 Sink current against the trim code at tt and setting 4, the transistors (macro with the extracted
 core and DAC) beside the model, with the columns held at 0.45, 0.675 and 0.9 V. From the model bench
-of RUN_NAME.
+of the same CI run.
 
 .. image:: current_column_voltage.png
 
 Current of each of the 16 sinks against its column voltage at tt, after trim. From the rout bench
-of RUN_NAME.
+of the same CI run.
 
 .. image:: current_temperature.png
 
 Bank mean against temperature at three supplies, after the tester's trim at 27 C and 1.2 V, at three
-process corners. From DRIFT_NAME.
+process corners. From ``make drift`` run on commit af1b65a (extracted core and DAC, sb_ref schematic).
 
 .. image:: recovery_tt.png
 
 Row selects and the 16 sink currents through both edges at tt, with the 1% band around each row's
-final current. From the bank bench of RUN_NAME.
+final current. From the bank bench of the same CI run.
 
 Layout
 ------

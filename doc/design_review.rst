@@ -72,10 +72,13 @@ line names its run.
    * - R8
      - DAC units large enough for the LSB row raise the device count and CPU time.
      - medium
-     - Units of three 0.5/10 um PMOS in series (0.64% sigma), 448 DAC devices. Each bench sets its
-       minutes and the start-up bench bounds its time step.
-     - One bank run at full count takes 46 s of one core at tt, and the whole CI sign-off about
-       16 minutes on 8 cores.
+     - Units of three 0.5/10 um PMOS in series (0.64% sigma). The drawn DAC has 665 devices (the
+       50-unit reference as 50 stacks, 67 one-device dummies). Each bench sets its minutes, the
+       start-up bench bounds its time step, and the trim bench reads the 64 codes in one DC sweep
+       where its ops need gmin stepping (see :doc:`measurements`, Trim).
+     - A bank run with the extracted core and DAC takes about 150 s of one core at tt. The whole CI
+       run took 24 min 42 s on 8 cores at commit af1b65a (44 min 23 s one commit earlier, before
+       the trim sweep and the start-up step were changed).
    * - S1
      - A reference that never starts leaves a steady leakage that the start-up measure takes as its
        final value, so the row passes.

@@ -88,46 +88,53 @@ column voltage and the temperature, with its parameters taken from block benches
 
 ## Results
 
-Every figure below is from the CI sign-off run `signoff run signoff/screenbias.toml` on commit
-939ae25, with the core (OTA, replica and sink bank) extracted from its layout and sb_ref and sb_dac
-simulated as schematics, unless a row says otherwise. Current figures are after trim and mismatch
-figures before it. The corners are tt (1.2 V, 27 C), ss_1v08_m20c (ss MOS, wcs passives, 1.08 V,
--20 C) and ff_1v32_85c (ff MOS, bcs passives, 1.32 V, 85 C), and four MOS against rppd crossings at
-1.2 V and 27 C (ss with bcs, ff with wcs, sf with bcs, ff with typical rppd), which run every row that
-names no corners. The recovery, rout and bank benches trim each part to 5.0 uA first.
+Every figure below is from the CI run of commit af1b65a (`.ci/run` on a clean clone, 24 min 42 s on
+8 cores), with sb_core and sb_dac extracted from their layouts and sb_ref simulated as a schematic,
+unless a row says otherwise. Current figures are after trim and mismatch figures before it. The
+corners are tt (1.2 V, 27 C), ss_1v08_m20c (ss MOS, wcs passives, 1.08 V, -20 C) and ff_1v32_85c (ff
+MOS, bcs passives, 1.32 V, 85 C), and four MOS against rppd crossings at 1.2 V and 27 C (ss with bcs,
+ff with wcs, sf with bcs, ff with typical rppd), which run every row that names no corners. The
+datasheet (doc/datasheet.rst) gives every row at every corner.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| function_tt: recovery at tt | at most 150 ns | 103.3 ns | tt | extracted core |
-| recovery | at most 150 ns | 113.3 ns (95.7 to 103.5 at the other six corners) | ss_1v08_m20c | extracted core |
-| recovery_fast (stretch) | at most 100 ns | 113.3 ns, missed at six of seven corners | ss_1v08_m20c | extracted core |
-| matching, before trim | at most 0.5% | 0.289% | tt, ten samples | extracted core |
-| bank_mean_spread (stretch, own) | at most 0.4% | 0.854%, missed | tt, ten samples | extracted core |
-| rout | at most 5% | 1.77% | ss_1v08_m20c | extracted core |
-| trim_low | at most 3.75 uA | 3.636 uA | ss, ten samples at each corner | extracted core |
-| trim_high | at least 6.25 uA | 6.583 uA | ff | extracted core |
-| trim_lsb | at most 1.2% | 1.045% | ss | extracted core |
-| trim_monotonic | at least 0% | 0.907% | tt | extracted core |
-| trim_mean, after trim | at most 1.5% | 0.463% | ss | extracted core |
-| trim rows at the four crossings (own, three samples each) | as above | 3.704 uA, 6.370 uA, 1.051%, 0.896%, 0.462% | sf with bcs, ff with typical rppd | extracted core |
-| phase_margin | at least 55 deg | 83.4 deg | ff_1v32_85c | extracted core |
+| function_tt: recovery at tt | at most 150 ns | 103.3 ns | tt | extracted core and DAC |
+| recovery | at most 150 ns | 113.3 ns (95.7 to 103.4 at the other six corners) | ss_1v08_m20c | extracted core and DAC |
+| recovery_fast (stretch) | at most 100 ns | 113.3 ns, missed at six of seven corners | ss_1v08_m20c | extracted core and DAC |
+| matching, before trim | at most 0.5% | 0.245% (0.778% pooled over all 160 sinks) | tt, ten samples | extracted core and DAC |
+| bank_mean_spread (stretch, own) | at most 0.4% | 0.789%, missed | tt, ten samples | extracted core and DAC |
+| rout | at most 5% | 1.77% | ss_1v08_m20c | extracted core and DAC |
+| trim_low | at most 3.75 uA | 3.665 uA | ss, ten samples at each corner | extracted core and DAC |
+| trim_high | at least 6.25 uA | 6.603 uA | tt | extracted core and DAC |
+| trim_lsb | at most 1.2% | 1.081% | ss | extracted core and DAC |
+| trim_monotonic | at least 0% | 0.865% | tt | extracted core and DAC |
+| trim_mean, after trim | at most 1.5% | 0.477% | ss | extracted core and DAC |
+| trim rows at the four crossings (own, three samples each) | as above | 3.705 uA, 6.415 uA, 1.036%, 0.855%, 0.425% | sf with bcs, ff with typical rppd, ff with wcs | extracted core and DAC |
+| phase_margin | at least 55 deg | 83.6 deg | ff_1v32_85c | extracted core and DAC |
 | ref_loops_pm | at least 45 deg | 57.3 deg (Vgs loop, setting 0) | ss_1v08_m20c | schematic of sb_ref |
-| startup, 1 us and 1 ms ramps | at most 5 us | 2.07 us (0 on the 1 ms ramp) | ss_1v08_m20c | extracted core |
-| startup_mismatch (own), 1 us ramp | at most 5 us | 2.24 us | ss_1v08_m20c, ten samples at each corner | extracted core |
-| power | at most 250 uA | 151.0 uA | tt | extracted core |
+| dac_loop_pm | at least 45 deg | 68.7 deg (setting 7) | ff_1v32_85c | extracted core and DAC |
+| startup, 1 us and 1 ms ramps | at most 5 us | 2.13 us (0 on the 1 ms ramp) | ss_1v08_m20c | extracted core and DAC |
+| startup_mismatch (own), 1 us ramp | at most 5 us | 2.31 us | ss_1v08_m20c, ten samples at each corner | extracted core and DAC |
+| power | at most 250 uA | 151.0 uA | tt | extracted core and DAC |
+| model | at most 2% | 0.557% (0.327% at tt) | ss_rbcs_27c | model against the macro |
+| logic_bench, logic_reset | 0 | 0 failures of 36 checks, 0 unknown outputs | tt | RTL with the model, Icarus |
+| function_register (own) | at most 2.5% | 0.267% (written code 40, setting 6) | tt | macro, register under d_cosim |
+| register_recovery (own) | at most 150 ns | 83.1 ns | tt | macro, register under d_cosim |
+| flow_setup, flow_hold | at least 0 ns | 5.315 ns, 0.106 ns | slow and fast Liberty, 5% derate | routed register |
+| flow_route | 0 | 0 violations | | routed register |
 | core_rout (`signoff run signoff/sb_core.toml`) | at most 5% | 1.77% | ss_1v08_m20c | extracted core alone |
-| dac_lsb (`signoff run signoff/sb_dac.toml`) | at most 1.2% | 1.04% | ss_1v08_m20c | schematic; the DAC is not drawn |
-| dac_loop_pm, model, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | see the specification | not built | | |
+| dac_lsb (`signoff run signoff/sb_dac.toml`) | at most 1.2% | 1.04% | ss_1v08_m20c | extracted DAC fed by sb_ref |
 
-The drawn core passes DRC with zero errors and LVS (`signoff run signoff/sb_core.toml`, SIGNOFF
-PASS), and our own script finds no LU.b or wide-line spacing violation on it (`make rules`). Its
-extracted wiring is 0.97 fF on each column and 493 fF on the gate line. The sink's own devices add
-about 22 fF on each column, so the drain side is above the 10 fF budget of the plan, while the
+All three configurations end in SIGNOFF PASS. The drawn core and DAC pass DRC with zero errors and
+LVS, and our own script finds no LU.b or wide-line spacing violation on either (`make rules`). The
+core's extracted wiring is 0.97 fF on each column and 493 fF on the gate line. The sink's own devices
+add about 22 fF on each column, so the drain side is above the 10 fF budget of the plan, while the
 recovery row holds with 37 ns to spare. The crossings of supply and temperature and all fifteen MOS
-against rppd pairs were run once outside CI with `make crossings` and meet every binding row (see "Corner
-crossings" in doc/).
+against rppd pairs were run once outside CI with `make crossings`, before the DAC was drawn, and met
+every binding row (see "Corner crossings" in doc/). After the trim at 27 C the bank mean moves from
+about +6% at -20 C to about -9% at 85 C (`make drift`, in the datasheet); no row bounds it.
 
-The open items, with their reasons, are in `signoff/pending`, which CI prints at the end of its run.
+The open list, `signoff/pending`, which CI prints at the end of its run, holds no item.
 
 ## Sign-off and tools
 
