@@ -8,10 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure.ngpipe import Session  # noqa: E402
 from measure.records import RecordError, read_table  # noqa: E402
-from measure.trim import NOMINAL, trim  # noqa: E402
-from trim import COLUMNS, Tester, deck  # noqa: E402
+from measure.trim import trim  # noqa: E402
+from trim import COLUMNS, tester_session  # noqa: E402
 
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-20, 85, 5)
@@ -40,25 +39,9 @@ def main():
         return 1
     log = []
     try:
-        guess_path = folder / "guess.sp"
-        guess_path.write_text(deck(header, netlist))
-        session = Session(guess_path, folder)
-        try:
-            guess = Tester(session, supply).guess(32, NOMINAL)
-        finally:
-            session.close()
-            log += session.log
-
-        path = folder / "drift.sp"
-        path.write_text(deck(header, netlist, guess))
-        session = Session(path, folder)
-        try:
-            tester = Tester(session, supply)
+        with tester_session(folder, "drift", header, netlist, supply, log) as tester:
             code, setting, trimmed = trim(tester.read)
             curves = {each: sweep(tester, code, setting, each, folder) for each in SUPPLIES}
-        finally:
-            session.close()
-            log += session.log
     except RecordError as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 
 import os
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,26 +111,34 @@ class Tester:
         return sum(found[name] for name in names) / COLUMNS
 
 
+@contextmanager
+def tester_session(folder, name, header, netlist, supply, log):
+    """The tester's session, started from the bias nodes of one op from zero at the reset state."""
+    guess_path = folder / "guess.sp"
+    guess_path.write_text(deck(header, netlist))
+    session = Session(guess_path, folder)
+    try:
+        guess = Tester(session, supply).guess(32, NOMINAL)
+    finally:
+        session.close()
+        log += session.log
+
+    path = folder / f"{name}.sp"
+    path.write_text(deck(header, netlist, guess))
+    session = Session(path, folder)
+    try:
+        yield Tester(session, supply)
+    finally:
+        session.close()
+        log += session.log
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist, supply = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
     log = []
     try:
-        # one op from zero at the reset state, then the tester's session started from its bias nodes
-        guess_path = folder / "guess.sp"
-        guess_path.write_text(deck(header, netlist))
-        session = Session(guess_path, folder)
-        try:
-            guess = Tester(session, supply).guess(32, NOMINAL)
-        finally:
-            session.close()
-            log += session.log
-
-        path = folder / "trim.sp"
-        path.write_text(deck(header, netlist, guess))
-        session = Session(path, folder)
-        try:
-            tester = Tester(session, supply)
+        with tester_session(folder, "trim", header, netlist, supply, log) as tester:
             code, setting, mean = trim(tester.read)
             # An op that needed gmin stepping here will need it at most codes, at about 4 s each,
             # so such a part is swept in one DC sweep instead, which gives the same means within
@@ -138,9 +147,6 @@ def main():
                 means = tester.sweep(setting, folder)
             else:
                 means = [tester.read(each, setting) for each in range(CODES)]
-        finally:
-            session.close()
-            log += session.log
     except RecordError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
