@@ -153,9 +153,10 @@ line names its run.
        dacloop bench opens the loop between them in the whole macro, with the DAC and core extracted,
        in the reset state and at range settings 0 and 7.
      - CI refloop: 57.3 deg at worst (ss_1v08_m20c, Vgs loop, setting 0), 57.3 to 64.9 deg over the
-       seven corners (row 45 deg). ``make crossings``: 52.8 deg at ss, 1.32 V, -20 C. dacloop with
-       ``signoff sim``: 71.4, 73.2 and 68.7 deg at tt, ss_1v08_m20c and ff_1v32_85c, setting 7 the
-       worst at each (see :doc:`dac_layout`).
+       seven corners (row 45 deg). ``make crossings``: 52.8 deg at ss, 1.32 V, -20 C. CI dacloop
+       (commit af1b65a): 71.4, 73.2 and 68.7 deg at tt, ss_1v08_m20c and ff_1v32_85c, 68.7 to 73.9
+       deg over the seven corners, setting 7 the worst at the three main ones (see
+       :doc:`dac_layout`).
    * - T5
      - The trim register holds the code but not the range, and no transistor run goes through it, so
        a reversed bit order passes every bench.
