@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from measure.records import RecordError, columns_like, read_table  # noqa: E402
 from measure.register import BITS, CODE_BITS, RESET_CODE, RESET_SETTING, split, word  # noqa: E402
 from measure.settle import recovery  # noqa: E402
+from measure.spread import CURRENT_WINDOW  # noqa: E402
 
 RTL = ROOT / "rtl" / "sb_trim_reg.sv"
 COLUMNS = 16
@@ -170,6 +171,9 @@ def bank_mean(time, currents, end):
     mean = np.mean([values[inside] for _, values in currents], axis=0)
     window_time = time[inside]
     average = np.trapezoid(mean, window_time) / (window_time[-1] - window_time[0])
+    if not CURRENT_WINDOW[0] <= average <= CURRENT_WINDOW[1]:
+        raise RecordError(f"bank mean {average * 1e6:.3f} uA before {end * 1e9:.0f} ns lies outside 2 to 12 uA, "
+                          "so the macro is not running")
     half = window_time < end - WINDOW / 2
     drift = (mean[~half].mean() - mean[half].mean()) / average
     return float(average), float(drift)

@@ -24,6 +24,13 @@ def test_bank_mean_and_drift_of_a_known_ramp():
         bank_mean(time[:5], [(name, values[:5]) for name, values in currents], 1e-6)
 
 
+@pytest.mark.parametrize("level", [0.0, 40e-6])
+def test_bank_mean_of_a_dead_macro_is_refused(level):
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(RecordError):
+        bank_mean(time, [(f"i(vm{k})", np.full(time.size, level)) for k in range(16)], 1e-6)
+
+
 def table_for(value, supply=1.2, middle=None):
     time = np.array([0.0, 1e-6])
     table = {"time": time}
