@@ -1,4 +1,4 @@
-* bank: row-select recovery of the 16 column sinks, whole macro trimmed to 5.0 uA
+* bank: row-select recovery of the 16 column sinks, whole macro trimmed as the tester trims
 
 .param tedge=2n tfall=300n trise=1000n tstop=1600n
 
@@ -89,9 +89,24 @@ vm14 wire14 col14 0
 vm15 wire15 col15 0
 
 .control
-* trim to 5.0 uA with row A selected
 set root = "$ROOT"
+* The tester trims at 27 C and 1.2 V of the corner's process. The temperature moves only from the
+* deck itself, because ngspice ignores an option command inside a sourced script.
+op
+let corner_temp = @rt0[temp]
+set corner_temp = "$&corner_temp"
+let corner_vdd = v(vdd)
+set corner_vdd = "$&corner_vdd"
+option temp=27
+alter vsup dc=1.2
 source $root/benches/trim_search.ngs
+
+* back to the corner's own temperature and supply, pins at the trimmed code
+option temp=$corner_temp
+alter vsup dc=$corner_vdd
+set supply = $corner_vdd
+source $root/benches/set_trim.ngs
+echo "run_temp = $corner_temp"
 
 * floating-diffusion search: row A alone to 0.90 V, then row B alone to 0.45 V
 set level = 2.0

@@ -10,10 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.capacitance import capacitors, net_totals  # noqa: E402
 from measure.loop import loop_gain, phase_margin, worst_margin  # noqa: E402
+from measure.noise import integrate, resistor_ratio  # noqa: E402
 from measure.records import RecordError, columns_like, read_table  # noqa: E402
 from measure.settle import recovery  # noqa: E402
 from measure.spread import CURRENT_WINDOW, matching, output_resistance  # noqa: E402
 from measure.startup import startup  # noqa: E402
+from measure.supply import rejection  # noqa: E402
 
 COLUMNS = 16
 
@@ -71,6 +73,41 @@ def tian(folder, tag):
     tv = -drive / load
     ti = -through / (through + 1)
     return phase_margin(frequency, loop_gain(tv, ti))
+
+
+def supply(folder):
+    live = read_table(folder / "supply_op.txt")
+    table = read_table(folder / "supply_ac.txt")
+    try:
+        magnitudes = [table[f"i{k}"] for k in range(COLUMNS)]
+    except KeyError as error:
+        raise RecordError(f"supply_ac.txt has no transfer for sink {error}") from error
+    dc = [values[0] for _, values in sinks(live)]
+    return rejection(table["frequency"], magnitudes, dc, table["rep_vv"], table["vg_vv"])
+
+
+# the test current of itest in benches/linenoise.sp, and the plain resistor beside it
+RTEST_CURRENT = 1e-6
+PLAIN_OHMS = 10e3
+
+
+def linenoise(folder):
+    live = read_table(folder / "linenoise_op.txt")
+    mean = float(np.mean([values[0] for _, values in sinks(live)]))
+    if not CURRENT_WINDOW[0] <= mean <= CURRENT_WINDOW[1]:
+        raise RecordError(f"bank mean {mean * 1e6:.3f} uA lies outside 2 to 12 uA, so the macro is not running")
+    line = read_table(folder / "linenoise_line.txt")
+    pair = read_table(folder / "linenoise_pair.txt")
+    line_rms = integrate(line["frequency"], line["line"])
+
+    # the difference of two columns carries each one's own noise once, and the line's not at all
+    own_rms = integrate(pair["frequency"], pair["pair"]) / np.sqrt(2)
+
+    kit = read_table(folder / "linenoise_rppd.txt")["rppd"][0]
+    plain = read_table(folder / "linenoise_plain.txt")["plain"][0]
+    ratio = resistor_ratio(kit, live["v(rtest)"][0] / RTEST_CURRENT, plain, PLAIN_OHMS)
+    return {"line_uv": line_rms * 1e6, "column_na": own_rms * 1e9, "column_pct": own_rms / mean * 100,
+            "rppd_noise_ratio": ratio, "mean_ua": mean * 1e6}
 
 
 def loop(folder):
@@ -131,6 +168,8 @@ BENCHES = {
     "loop": loop,
     "dacloop": dacloop,
     "startup": start,
+    "supply": supply,
+    "linenoise": linenoise,
 }
 
 

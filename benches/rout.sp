@@ -1,4 +1,4 @@
-* rout: every column swept from 0.45 to 0.9 V, macro trimmed to 5.0 uA
+* rout: every column swept from 0.45 to 0.9 V, macro trimmed as the tester trims
 
 .include cells/screenbias.spice
 
@@ -62,9 +62,24 @@ rcol15 hold wire15 1k
 vm15 wire15 col15 0
 
 .control
-* trim to 5.0 uA with the columns at 0.675 V
 set root = "$ROOT"
+* The tester trims at 27 C and 1.2 V of the corner's process. The temperature moves only from the
+* deck itself, because ngspice ignores an option command inside a sourced script.
+op
+let corner_temp = @rt0[temp]
+set corner_temp = "$&corner_temp"
+let corner_vdd = v(vdd)
+set corner_vdd = "$&corner_vdd"
+option temp=27
+alter vsup dc=1.2
 source $root/benches/trim_search.ngs
+
+* back to the corner's own temperature and supply, pins at the trimmed code
+option temp=$corner_temp
+alter vsup dc=$corner_vdd
+set supply = $corner_vdd
+source $root/benches/set_trim.ngs
+echo "run_temp = $corner_temp"
 
 dc vhold 0.45 0.9 0.05
 set wr_singlescale
