@@ -3,31 +3,52 @@
 .subckt sb_ota vdd vss nbias inp inn out
 
 * input pair
-* wide for weak inversion, so the tail stays saturated at ss and -20 C, and 160 um2 for offset
-xm1 d1 inn tail vss sg13_lv_nmos w=80u l=2u ng=8
-xm2 n1 inp tail vss sg13_lv_nmos w=80u l=2u ng=8
-
-* mirror load
-* long at W/L 8, so gm3 stays low and the load adds about 0.3 mV of offset
-xm3 d1 d1 vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xm4 n1 d1 vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+* 640 um2 each for 0.22 mV of offset sigma, W/L 40 for weak inversion and the most gm per uA
+xm1 f1 inn tail vss sg13_lv_nmos w=160u l=4u ng=16
+xm2 f2 inp tail vss sg13_lv_nmos w=160u l=4u ng=16
 
 * tail
-* 4x the reference diode for 10 uA
-* The mirrors keep the 4 um fingers of the reference diode, because 8 um fingers gave about
-* a quarter more current than the ratio.
-xm5 tail nbias vss vss sg13_lv_nmos w=16u l=2u ng=4
+* 8x the reference diode for 20 uA
+xm5 tail nbias vss vss sg13_lv_nmos w=32u l=2u ng=8
+
+* folded cascode
+* The pair folds into PMOS sources and down into an NMOS mirror, so n1 sits a Vgs above vss
+* and both pair drains move with vdd together. A mirror load on vdd would leave one drain on
+* vdd and one on vss, and the lv NMOS's Early voltage of about 1.5 V would turn that into offset.
+* 15 uA sources, long for a low gm against the pair's noise
+xm3 f1 pd vdd vdd sg13_lv_pmos w=32u l=8u ng=2
+xm4 f2 pd vdd vdd sg13_lv_pmos w=32u l=8u ng=2
+xm3c d1 pc f1 vdd sg13_lv_pmos w=16u l=1u ng=2
+xm4c n1 pc f2 vdd sg13_lv_pmos w=16u l=1u ng=2
+* 20 kohm under each mirror device cuts its gm by about 4, and with it the mirror's share of
+* offset and noise, while d1 stays near n1 for a small systematic offset
+xm8 d1 d1 e1 vss sg13_lv_nmos w=9u l=4u ng=1
+xm9 n1 d1 e2 vss sg13_lv_nmos w=9u l=4u ng=1
+xre1 e1 vss vss rppd w=1u l=77u b=0
+xre2 e2 vss vss rppd w=1u l=77u b=0
 
 * output stage
-* gm6 of about 1.2 mS for the line, width set so n1 sits at the load Vsg
-xm6 out n1 vdd vdd sg13_lv_pmos w=148u l=1u ng=37
-* 32x the reference diode, about 88 uA at the line voltage
-xm7 out nbias vss vss sg13_lv_nmos w=128u l=2u ng=32
+* NMOS driver, so the line is held to vss above the loop bandwidth and not to vdd
+xm6 out n1 vss vss sg13_lv_nmos w=24u l=1u ng=4
+* 110 uA source, long for its output resistance, which is the main path from vdd to the line
+xm7 out pg vdd vdd sg13_lv_pmos w=112u l=4u ng=14
+
+* bias
+* 4.4 uA diode, 1:25 to the output source and about 1:3.5 to the folding sources
+xm10 pd nbias vss vss sg13_lv_nmos w=8u l=4u ng=1
+xm11 pd pd vdd vdd sg13_lv_pmos w=4.4u l=4u ng=1
+* 1 Mohm and 5 pF to vdd, 32 kHz, so the diode's noise is not copied 25 times onto the line.
+* rhigh, because a resistor's body capacitance ties its node to vss and rppd has five times more.
+xrf pd pg vss rhigh w=0.5u l=340u b=0
+xcf pg vdd cap_cmim w=58u l=58u
+* folding cascode bias, about 2.5 uA
+xm12 pc nbias vss vss sg13_lv_nmos w=8u l=4u ng=1
+xm13 pc pc vdd vdd sg13_lv_pmos w=2u l=4u ng=1
 
 * compensation
-* 2.1 kohm is about 2.5/gm6, which moves the zero into the left half plane near p2
-xrz n1 cz vss rppd w=1u l=8u b=0
-* 15 pF puts the UGF near 1.4 MHz, bottom plate on the line
-xcc cz out cap_cmim w=100u l=100u
+* 0.5 kohm against the zero gm6/Cc
+xrz n1 cz vss rppd w=1u l=2u b=0
+* 30 pF puts the UGF near 1.2 MHz and the loop's own noise near 25 uV rms
+xcc cz out cap_cmim w=141u l=141u
 
 .ends sb_ota
