@@ -34,13 +34,22 @@ xm6 out n1 vss vss sg13_lv_nmos w=24u l=1u ng=4
 xm7 out pg vdd vdd sg13_lv_pmos w=112u l=4u ng=14
 
 * bias
-* 4.4 uA diode, 1:25 to the output source and about 1:3.5 to the folding sources
-xm10 pd nbias vss vss sg13_lv_nmos w=8u l=4u ng=1
-xm11 pd pd vdd vdd sg13_lv_pmos w=4.4u l=4u ng=1
+* 15 uA diode, 1:7.5 to the output source and about 1:1 to the folding sources. Its current
+* sets how fast pd and its 8 pF of gates settle at start-up.
+xm10 pd nbias vss vss sg13_lv_nmos w=27u l=4u ng=3
+xm11 pd pd vdd vdd sg13_lv_pmos w=15u l=4u ng=2
 * 1 Mohm and 5 pF to vdd, 32 kHz, so the diode's noise is not copied 25 times onto the line.
 * rhigh, because a resistor's body capacitance ties its node to vss and rppd has five times more.
 xrf pd pg vss rhigh w=0.5u l=340u b=0
 xcf pg vdd cap_cmim w=58u l=58u
+* start-up bypass of that filter, or the output source waits 5 us for its gate
+* The switch holds pg on pd until byp (2 Mohm and 2.5 pF from vdd) passes the inverter's
+* threshold, 3 to 4 us after the supply. At the operating point byp sits at vdd, so it is open.
+xsw_pg pg hold pd vss sg13_lv_nmos w=2u l=0.5u ng=1
+xinv_n hold byp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xinv_p hold byp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xr_byp vdd byp vss rhigh w=0.5u l=676u b=0
+xc_byp byp vss cap_cmim w=41u l=41u
 * folding cascode bias, about 2.5 uA
 xm12 pc nbias vss vss sg13_lv_nmos w=8u l=4u ng=1
 xm13 pc pc vdd vdd sg13_lv_pmos w=2u l=4u ng=1
