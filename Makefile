@@ -7,7 +7,7 @@ CONFIG := signoff/screenbias.toml
 CORNER ?= tt
 SIM := PATH=$(abspath build/venv/bin):$$PATH signoff sim $(CONFIG)
 
-.PHONY: all venv model flow logic register cells layout picture rules crossings refrange test signoff core dacarray typical pending sink ref refloop dac dacloop ota bank match rout loop startup power trim drift corerout
+.PHONY: all venv model flow logic register cells layout picture rules crossings refrange test signoff core dacarray typical pending sink ref refloop dac dacloop ota bank match rout loop startup power trim drift rail corerout
 
 all: test signoff
 
@@ -93,6 +93,10 @@ drift: venv layout
 	for corner in tt ss_1v08_m20c ff_1v32_85c; do \
 	  $(SIM) drift --corner $$corner --at temp=27 --at vdd=1.2 --out build/drift/$$corner || exit 1; \
 	done
+
+# Outside CI: the schematic bank on the drawn vss rail's computed resistance (a few seconds each)
+rail:
+	for corner in tt ss_1v08_m20c ff_1v32_85c; do $(SIM) rail --corner $$corner || exit 1; done
 
 logic: venv
 	$(SIM) logic --corner tt

@@ -29,6 +29,122 @@ merges the two into the schematic's single 100 x 100 um capacitor.
 Every N+ area lies within 20 um of a substrate tie (LU.b). The sink slot needs a second tie beside
 M1 for this, because M1's far edge is 22 um from the rail.
 
+Bank rail
+---------
+
+The bank's current returns on three layers in parallel. The Metal1 rail, 1.2 um wide along the
+lower edge of the row, takes the sources of every M2b and the row's substrate ties. Straps of Metal4
+and Metal5, each 8.0 um wide, run over it and over M2b along the whole row. Every slot has the same
+three via stacks from Metal1 to Metal5 (8, 12 and 10 columns of three vias, so 90 vias on each
+level), placed in the gaps that rep (Metal2) and vg (Metal3) leave where they cross the rail in the
+replica's slot. The rail is tied to the macro's vss over both dummies and over the replica, where the
+Metal5 strap carries a vss pin, and the level above must connect its ground to all three. The Metal1
+link to the OTA's rail in col6's slot stays as it was.
+
+The budget is at most 0.1 mV between the replica's source and the source of any sink, at every
+corner. We size the rail for the worst case, with the kit's highest sheet and via resistances from
+the "SG13G2 Process Specification" (sections "Resistances, Line Width Deltas, Temperature
+Coefficients" and "Contact & Via Resistances"), raised to 85 C with the temperature coefficients
+given there, and 5.5 uA in every sink and in the replica, which is the highest trimmed current at
+any corner. The specification gives no temperature coefficient for the vias, so they stay at their
+27 C maximum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - drawn
+     - highest at 27 C
+     - at 85 C
+     - per slot of 24 um
+   * - Metal1 rail
+     - 1.2 um
+     - 135 mohm/sq, 3400 ppm/K
+     - 162 mohm/sq
+     - 3.23 ohm
+   * - Metal4 strap
+     - 8.0 um
+     - 103 mohm/sq, 3500 ppm/K
+     - 124 mohm/sq
+     - 0.372 ohm
+   * - Metal5 strap
+     - 8.0 um
+     - 103 mohm/sq, 3500 ppm/K
+     - 124 mohm/sq
+     - 0.372 ohm
+   * - the three in parallel, R
+     -
+     -
+     -
+     - 0.176 ohm
+   * - via stacks of one slot
+     - 90 vias on each of four levels
+     - 20 ohm per via
+     - 20 ohm per via
+     - 0.889 ohm
+
+With the three ties, each half of the row is a chain of nine segments between two ties, with a sink
+on each of the eight nodes between them. The node k segments from the nearer tie sits
+R I k (9 - k) / 2 above it, so the worst sinks are the middle ones of each half (col3, col4, col11
+and col12, k = 4 and 5). Their sources sit 10 R I = 10 x 0.176 ohm x 5.5 uA = 9.7 uV from the
+replica's, which lies on the centre tie. At the sink's Gm/I of about 7.1 per V that is 0.007% of
+current. Each via stack carries mostly its own slot's current, so it adds about the same drop under
+every sink and under the replica, and the figure stands.
+
+If the level above leaves the three Metal5 pins open, the whole bank returns through the link.
+col15 is then at the far end of a chain fed from one side, 36 R I = 35 uV from the replica. The
+larger term is the via stacks of col6's slot, which carry nearly all of the 93.5 uA down to the
+link, so col6's source ends up about 0.07 mV below the replica's (solved for both rails and the
+stacks as one network). That still meets the budget, with less margin.
+
+The drop between two ties grows with the square of their distance (R I N^2 / 8 for N slots),
+so at this rail the ties may be at most 28 slots apart, which a longer bank must keep too.
+
+``benches/rail.sp`` checks this on the schematic bank. It places the 19 sinks of
+``cells/sb_sink.spice`` on a ladder of the resistances in the table, with the Metal1 rail and the
+straps as two rails joined through each slot's stacks, tied at the three pins and at the link
+(8 squares of Metal1). The replica is fed 5.0 uA from an ideal source, the gate line is driven at the
+replica's voltage and every column is held at 0.675 V. The resistances are the 27 C maxima, and each
+resistor's temperature coefficient takes them to the corner's temperature. The deck prints the
+largest source drop from the replica (drop_mv) and the largest change of any column current from
+the replica's (gradient_pct). A column at 0.675 V carries about 0.77% more than the diode-connected
+replica even on an ideal rail (offset_pct), so gradient_pct is taken against a replica and a column
+on an ideal rail in the same deck. The deck then opens the three ties and prints the same two
+figures with the link alone (drop_open_mv, gradient_open_pct).
+
+The figures below are from ``make rail`` (``signoff sim signoff/screenbias.toml rail --corner C``),
+on the schematic bank with the computed rail resistance. They run at 5.0 uA rather than 5.5 uA, and
+the two-rail ladder spreads the current a little better than the lumped chain, so they sit below the
+calculation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_1v08_m20c
+     - ff_1v32_85c
+   * - drop_mv (mV)
+     - 0.0062
+     - 0.0050
+     - 0.0075
+   * - gradient_pct (%)
+     - 0.0044
+     - 0.0042
+     - 0.0046
+   * - drop_open_mv (mV)
+     - 0.058
+     - 0.053
+     - 0.063
+   * - gradient_open_pct (%)
+     - 0.041
+     - 0.043
+     - 0.038
+   * - offset_pct (%)
+     - 0.77
+     - 0.76
+     - 0.77
+
 Ports
 -----
 
@@ -53,8 +169,9 @@ Every port is labelled on metal in the top cell.
      - Metal2
      - the gate bus of M7
    * - vss
-     - Metal1
-     - the link between the row's rail and the OTA's rail
+     - Metal1, Metal5
+     - the link between the row's rail and the OTA's rail, and the rail's strap over both dummies and
+       over the replica
    * - vdd
      - Metal1
      - the PMOS rail
@@ -117,8 +234,9 @@ voltage (the imaginary part of the drain admittance over omega, at 1 MHz). It is
 therefore well above its 10 fF budget, and the layout adds only about 1 fF of it
 (see :doc:`notes/column_drain_capacitance`).
 
-The gate line carries 493 fF of extracted capacitance. Note that Magic counts every gate area on a
+The gate line carries 534 fF of extracted capacitance. Note that Magic counts every gate area on a
 net as area capacitance to the substrate (its poly layers include the transistor layers), so
 283 fF of that figure is the channel area of the 16 sinks and of the A side of the input pair
-(3232 um2 at 87 aF/um2). The other 210 fF is the edges of those gate fingers and the routing itself
-(the Metal3 line, the risers, the short straps and the vias).
+(3232 um2 at 87 aF/um2). The other 251 fF is the edges of those gate fingers and the routing itself
+(the Metal3 line, the risers, the short straps and the vias), of which 41 fF lies under the vss
+straps over M2b. The columns keep their 0.97 fF with the straps in place.

@@ -103,13 +103,23 @@ ROW_TOP = 23.2
 GATE_LINE = (9.5, 10.0)
 REPLICA_X = SLOTS.index("replica") * PITCH
 
-# vss rail along the row
-rect("Metal1", 0, 0, len(SLOTS) * PITCH, 1.2)
+# vss rail along the row: Metal1 under the sources, with Metal4 and Metal5 straps over M2b
+LAYERS.update({"Metal4": (50, 0), "Metal5.pin": (67, 2), "Metal5.text": (67, 25)})
+RAIL_TOP = 1.2
+STRAP_TOP = 8.0
+rect("Metal1", 0, 0, len(SLOTS) * PITCH, RAIL_TOP)
+for layer in ("Metal4", "Metal5"):
+    rect(layer, 0, 0, len(SLOTS) * PITCH, STRAP_TOP)
 
 for slot, role in enumerate(SLOTS):
     x = slot * PITCH
     column = x + 12.0
     place(pcell("ptap1", w="22u", l="0.6u"), x + 1.0, 0.3)
+
+    # rail to straps: the same three stacks in every slot, around the places where the replica's
+    # slot has rep on Metal2 (12 um in) and vg on Metal3 (6 um in), and clear of the tie strap
+    for offset, columns in ((3.72, 8), (9.05, 12), (14.5, 10)):
+        via(x + offset, RAIL_TOP / 2, "Metal1", "Metal5", columns=columns, rows=3)
 
     # M2b, M2a and M1 from the rail up
     m2b = Mos("nmos", 8, 10, 2, x + 1.47, 2.6)
@@ -153,6 +163,10 @@ for slot, role in enumerate(SLOTS):
         rect("Metal2", column - 0.15, pads[0] - 0.1, column + 0.15, 22.7)
         rect("Metal2", column - 0.15, 22.4, x + 17.15, 22.7)
         rect("Metal2", x + 16.85, 18.0, x + 17.15, 22.7)
+
+# ties to the macro's vss over both dummies and the replica
+for slot in (0, SLOTS.index("replica"), len(SLOTS) - 1):
+    pin("Metal5", "vss", slot * PITCH + 12.0, STRAP_TOP / 2, width=4.0, height=STRAP_TOP - 1.0)
 
 # gate line across the sinks
 rect("Metal3", PITCH + 11.7, GATE_LINE[0], 17 * PITCH + 12.3, GATE_LINE[1])
