@@ -7,7 +7,7 @@ CONFIG := signoff/screenbias.toml
 CORNER ?= tt
 SIM := PATH=$(abspath build/venv/bin):$$PATH signoff sim $(CONFIG)
 
-.PHONY: all venv model flow logic register cells layout picture rules crossings refrange test signoff core dacarray typical pending sink ref refloop dac dacloop ota bank match rout loop startup power trim drift rail corerout
+.PHONY: all venv model flow logic register cells layout picture rules crossings refrange test signoff core dacarray typical pending sink ref refloop dac dacloop ota bank match rout loop startup power supply linenoise trim drift rail corerout
 
 all: test signoff
 
@@ -64,7 +64,7 @@ dacarray: venv layout
 
 # the macro at the typical corner, with every figure it prints
 typical: venv layout
-	for bench in bank match rout loop dacloop power startup; do $(SIM) $$bench --corner tt || exit 1; done
+	for bench in bank match rout loop dacloop power startup supply linenoise; do $(SIM) $$bench --corner tt || exit 1; done
 	$(SIM) trim --corner tt --samples 2
 
 pending:
@@ -81,7 +81,7 @@ dac:
 	$(SIM) dacblock --corner $(CORNER)
 ota:
 	$(SIM) otablock --corner $(CORNER)
-bank match rout loop dacloop power: venv layout
+bank match rout loop dacloop power supply linenoise: venv layout
 	$(SIM) $@ --corner $(CORNER)
 startup: venv layout
 	$(SIM) startup --corner $(CORNER)
