@@ -24,8 +24,10 @@ xm4c n1 pc f2 vdd sg13_lv_pmos w=16u l=1u ng=2
 * offset and noise, while d1 stays near n1 for a small systematic offset
 xm8 d1 d1 e1 vss sg13_lv_nmos w=9u l=4u ng=1
 xm9 n1 d1 e2 vss sg13_lv_nmos w=9u l=4u ng=1
-xre1 e1 vss vss rppd w=1u l=77u b=0
-xre2 e2 vss vss rppd w=1u l=77u b=0
+* Each 77 um is drawn bent, in six stripes. LVS and the model take the PCell's stripe length,
+* bends and spacing, and 11.345 um is the nearest stripe to 77 um in all (77.01 um).
+xre1 e1 vss vss rppd w=1u l=11.345u b=5 ps=0.7u
+xre2 e2 vss vss rppd w=1u l=11.345u b=5 ps=0.7u
 
 * output stage
 * NMOS driver, so the line is held to vss above the loop bandwidth and not to vdd
@@ -40,7 +42,8 @@ xm10 pd nbias vss vss sg13_lv_nmos w=27u l=4u ng=3
 xm11 pd pd vdd vdd sg13_lv_pmos w=15u l=4u ng=2
 * 1 Mohm and 5 pF to vdd, 32 kHz, so the diode's noise is not copied 25 times onto the line.
 * rhigh, because a resistor's body capacitance ties its node to vss and rppd has five times more.
-xrf pd pg vss rhigh w=0.5u l=340u b=0
+* 340 um drawn bent in twelve stripes, given as the PCell's stripe length (339.99 um in all)
+xrf pd pg vss rhigh w=0.5u l=27.235u b=11 ps=0.7u
 xcf pg vdd cap_cmim w=58u l=58u
 * start-up bypass of that filter, or the output source waits 5 us for its gate
 * The switch holds pg on pd until byp (2 Mohm and 2.5 pF from vdd) passes the inverter's
@@ -48,7 +51,8 @@ xcf pg vdd cap_cmim w=58u l=58u
 xsw_pg pg hold pd vss sg13_lv_nmos w=2u l=0.5u ng=1
 xinv_n hold byp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xinv_p hold byp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xr_byp vdd byp vss rhigh w=0.5u l=676u b=0
+* 676 um drawn bent in 22 stripes, given as the PCell's stripe length (676.01 um in all)
+xr_byp vdd byp vss rhigh w=0.5u l=29.585u b=21 ps=0.7u
 xc_byp byp vss cap_cmim w=41u l=41u
 * folding cascode bias, about 2.5 uA
 xm12 pc nbias vss vss sg13_lv_nmos w=8u l=4u ng=1

@@ -36,8 +36,8 @@ def pcell(name, **params):
     return cells[key]
 
 
-def place(cell, x, y):
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(um(x), um(y)))))
+def place(cell, x, y, rotation=0, mirror=False):
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, mirror, um(x), um(y))))
 
 
 def via(x, y, bottom, upper, columns=1, rows=1):
@@ -94,6 +94,21 @@ def gate_contact(x, y):
     via(x, y, "GatPoly", "Metal1")
     rect("Metal1", x - 0.2, y - 0.13, x + 0.2, y + 0.13)
     via(x, y, "Metal1", "Metal2")
+
+
+def hwire(layer, x1, x2, y, width=0.3):
+    rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width=0.3):
+    rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def drop(x, y):
+    """Metal1 to Metal3 on one spot; the Metal2 pad keeps the M2.d minimum area."""
+    via(x, y, "Metal1", "Metal2")
+    via(x, y, "Metal2", "Metal3")
+    rect("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 # sink row
@@ -172,127 +187,341 @@ for slot in (0, SLOTS.index("replica"), len(SLOTS) - 1):
 rect("Metal3", PITCH + 11.7, GATE_LINE[0], 17 * PITCH + 12.3, GATE_LINE[1])
 
 # OTA under the row
-# rep and vg come down from the replica slot on Metal3
 REP_X = REPLICA_X + 12.0
 VG_X = REPLICA_X + 6.0
-D1_X = 200.0
-N1_X = 225.0
-via(REP_X, -1.0, "Metal2", "Metal3")
-rect("Metal3", REP_X - 0.25, -1.1, REP_X + 0.25, -14.56)
-rect("Metal3", VG_X - 0.25, GATE_LINE[1], VG_X + 0.25, -3.64)
-pin("Metal3", "rep", REP_X, -2.0)
-pin("Metal3", "vg", VG_X, -2.0)
 
-# input pair, common centroid: four 20/2 instances of each side in the order ABBAABBA,
-# A being M1 (gate on vg, drain d1) and B being M2 (gate on rep, drain n1)
-PAIR_X = 192.5
-pair = []
-for k, side in enumerate("ABBAABBA"):
-    device = Mos("nmos", 20, 2, 2, PAIR_X + k * 6.56, -14.0)
-    pair.append((side, device))
-    if side == "A":
-        gate_contact(device.stripe(1), device.strap("top"))
-    else:
-        gate_contact(device.stripe(1), device.strap("bottom"))
-a_drains = [device.stripe(1) for side, device in pair if side == "A"]
-b_drains = [device.stripe(1) for side, device in pair if side == "B"]
-tails = [device.stripe(index) for _, device in pair for index in (0, 2)]
-
-# tail M5
-m5 = Mos("nmos", 16, 2, 4, 247.0, -14.0)
-gate_contact(m5.stripe(1), m5.strap("bottom"))
-for index in (0, 2, 4):
-    m5.extend(index, -16.5)
-rect("Metal2", m5.stripe(1) - 0.15, -14.46, m5.stripe(1) + 0.15, -17.54)
-
-# pair buses on Metal2: gates at the straps, drains and tail across the active area
-BUS = 0.2
-rect("Metal2", a_drains[0] - 0.3, -3.54 - 0.15, a_drains[-1] + 0.3, -3.54 + 0.15)
-via(VG_X, -3.54, "Metal2", "Metal3")
-rect("Metal2", b_drains[0] - 0.3, -14.46 - 0.15, b_drains[-1] + 0.3, -14.46 + 0.15)
-via(REP_X, -14.46, "Metal2", "Metal3")
-for level, drains in ((-9.0, a_drains), (-6.5, b_drains)):
-    rect("Metal2", drains[0] - 0.3, level - BUS, drains[-1] + 0.3, level + BUS)
-    for drain in drains:
-        via(drain, level, "Metal1", "Metal2")
-for tail in tails + [m5.stripe(1), m5.stripe(3)]:
-    via(tail, -12.5, "Metal1", "Metal2")
-rect("Metal2", tails[0] - 0.3, -12.5 - BUS, m5.stripe(3) + 0.3, -12.5 + BUS)
-
-# vss rail of the OTA, tied to the bank's rail
-rect("Metal1", 175.0, -17.0, 262.0, -16.0)
-for tie_x in (180.0, 205.0, 230.0):
-    place(pcell("ptap1", w="20u", l="0.6u"), tie_x, -16.8)
-rect("Metal1", 176.0, -17.0, 177.0, 0.0)
+# vss trunk across the OTA, tied to the row's rail only by the link in col6's slot
+TRUNK = (-41.0, -39.0)
+rect("Metal1", 175.0, TRUNK[0], 455.0, TRUNK[1])
+for tie_x in range(178, 440, 22):
+    place(pcell("ptap1", w="20u", l="0.6u"), tie_x, -40.3)
+place(pcell("ptap1", w="12u", l="0.6u"), 442.0, -40.3)
+rect("Metal1", 176.0, TRUNK[1], 177.0, 0.0)
 pin("Metal1", "vss", 176.5, -8.0)
 
-# output sink M7, gate strap on the nbias bus
-m7 = Mos("nmos", 128, 2, 32, 180.36, -22.0)
-nbias_y = m7.strap("top")
-for index in range(1, 32, 2):
-    gate_contact(m7.stripe(index), nbias_y)
-    via(m7.stripe(index), -20.0, "Metal1", "Metal2")
-for index in range(0, 33, 2):
-    m7.extend(index, -16.5)
-rect("Metal2", m7.stripe(1) - 0.3, nbias_y - 0.15, m7.stripe(31) + 0.3, nbias_y + 0.15)
-rect("Metal2", m7.stripe(1) - 0.3, -20.0 - BUS, m7.stripe(31) + 0.3, -20.0 + BUS)
-pin("Metal2", "nbias", m7.stripe(1), nbias_y)
+# input pair, common centroid: four 40/4 instances of each side, ABBA over BAAB, so both
+# sides share one centroid in x and y. A is M1 (gate vg, drain f1) and B is M2 (gate rep,
+# drain f2). The lower row is the upper one turned by 180 degrees, with A and B swapped, so
+# both sides have the same buses, stubs and contacts.
+PAIR_PITCH = 19.0
+PAIR_X = REP_X - (3 * PAIR_PITCH + 17.82) / 2
+PAIR_END = PAIR_X + 3 * PAIR_PITCH + 17.82
+PAIR_ROWS = [(-15.0, "ABBA", {"f1": -7.5, "f2": -10.0, "tail": -12.5}),
+             (-29.0, "BAAB", {"tail": -21.5, "f1": -24.0, "f2": -26.5})]
+VG_LINE, REP_LINE = -16.25, -17.75
+TAIL_X, F1_X, F2_X = PAIR_X - 1.0, PAIR_END + 1.0, PAIR_END + 2.5
+gates = {"A": [], "B": []}
+for row, (y, order, buses) in enumerate(PAIR_ROWS):
+    for k, side in enumerate(order):
+        device = Mos("nmos", 40, 4, 4, PAIR_X + k * PAIR_PITCH, y)
+        drain = "f1" if side == "A" else "f2"
+        for index in (1, 3):
+            via(device.stripe(index), buses[drain], "Metal1", "Metal2")
+        for index in (0, 2, 4):
+            via(device.stripe(index), buses["tail"], "Metal1", "Metal2")
 
-# PMOS row in one well: mirror M3, M4 and output M6, straps on top
-rect("NWell", 183.5, -35.0, 263.0, -24.6)
-m3 = Mos("pmos", 16, 2, 4, 185.0, -30.0)
-m4 = Mos("pmos", 16, 2, 4, 197.0, -30.0)
-m6 = Mos("pmos", 148, 1, 37, 210.0, -30.0)
-for device in (m3, m4, m6):
-    strap_y = device.strap("top")
-    for index in range(1, device.fingers + 1, 2):
-        if index < device.fingers:
-            gate_contact(device.stripe(index), strap_y)
-        via(device.stripe(index), -28.0, "Metal1", "Metal2")
-    for index in range(0, device.fingers + 1, 2):
-        device.extend(index, -32.0)
+        # gates meet in the channel between the rows, A on the vg line and B on the rep line
+        contact_x = device.stripe(1) if row == 0 else device.stripe(3)
+        contact_y = device.strap("bottom") if row == 0 else device.strap("top")
+        line = VG_LINE if side == "A" else REP_LINE
+        gate_contact(contact_x, contact_y)
+        vwire("Metal2", contact_x, contact_y, line)
+        via(contact_x, line, "Metal2", "Metal3")
+        gates[side].append(contact_x)
+    hwire("Metal2", TAIL_X, PAIR_END - 0.15, buses["tail"], 0.4)
+for side, line in (("A", VG_LINE), ("B", REP_LINE)):
+    hwire("Metal3", min(gates[side]), max(gates[side]), line)
 
-# d1: M3 diode and both mirror gates
-rect("Metal2", m3.stripe(1) - 0.3, strap_y - 0.15, m4.stripe(3) + 0.3, strap_y + 0.15)
-rect("Metal2", m3.stripe(1) - 0.3, -28.0 - BUS, m3.stripe(3) + 0.3, -28.0 + BUS)
-rect("Metal2", m3.stripe(1) - 0.15, -28.0, m3.stripe(1) + 0.15, strap_y)
+# vg and rep from the replica slot; rep drops to Metal4 to cross the vg line
+rect("Metal3", VG_X - 0.25, GATE_LINE[1], VG_X + 0.25, VG_LINE)
+via(REP_X, -1.0, "Metal2", "Metal3")
+vwire("Metal3", REP_X, -1.0, -2.6, 0.5)
+via(REP_X, -2.6, "Metal3", "Metal4")
+vwire("Metal4", REP_X, -2.6, REP_LINE, 0.5)
+via(REP_X, REP_LINE, "Metal3", "Metal4")
+pin("Metal3", "rep", REP_X, -1.8)
+pin("Metal3", "vg", VG_X, -2.0)
 
-# n1: M4 drain, M6 gate and the nulling resistor
-rect("Metal2", m4.stripe(1) - 0.3, -28.0 - BUS, 208.65, -28.0 + BUS)
-rect("Metal2", 208.35, -28.0 - BUS, 208.65, strap_y + 0.15)
-rect("Metal2", 208.35, strap_y - 0.15, 265.15, strap_y + 0.15)
+# pair drains run on to the folding devices; the rows meet on Metal3 past the pair's end
+for net, column in (("f1", F1_X), ("f2", F2_X)):
+    for y, _, buses in PAIR_ROWS:
+        via(column, buses[net], "Metal2", "Metal3")
+    vwire("Metal3", column, PAIR_ROWS[0][2][net], PAIR_ROWS[1][2][net])
 
-# out: M6 drains
-rect("Metal2", m6.stripe(1) - 0.3, -28.0 - BUS, m6.stripe(37) + 0.3, -28.0 + BUS)
+# substrate tie over the pair, joined to the trunk beside it
+place(pcell("ptap1", w=f"{PAIR_END - PAIR_X:.2f}u", l="0.6u"), PAIR_X, -3.9)
+hwire("Metal1", 188.5, PAIR_X + 1.0, -3.6, 0.26)
+vwire("Metal1", 188.5, -3.6, TRUNK[1], 1.0)
 
-# vdd rail with well ties
-rect("Metal1", 183.5, -34.6, 263.0, -31.6)
-for tie_x in range(186, 260, 10):
-    place(pcell("ntap1", w="4u", l="1u"), tie_x, -33.6)
-pin("Metal1", "vdd", 184.5, -33.1)
+# tail M5 under the pair
+m5 = Mos("nmos", 32, 2, 8, REP_X - 9.67, -37.0)
+for index in range(0, 9, 2):
+    m5.extend(index, TRUNK[1])
+for index in range(1, 8, 2):
+    via(m5.stripe(index), -35.0, "Metal1", "Metal2")
+hwire("Metal2", TAIL_X, m5.stripe(7), -35.0, 0.4)
+vwire("Metal3", TAIL_X, PAIR_ROWS[0][2]["tail"], -35.0)
+for y in (PAIR_ROWS[0][2]["tail"], PAIR_ROWS[1][2]["tail"], -35.0):
+    via(TAIL_X, y, "Metal2", "Metal3")
 
-# Metal3 between the pair and the PMOS row
-for x, upper, lower in ((D1_X, -9.0, strap_y), (N1_X, -6.5, strap_y), (250.0, -20.0, -28.0)):
-    rect("Metal3", x - 0.25, upper + 0.1, x + 0.25, lower - 0.1)
-    via(x, upper, "Metal2", "Metal3")
-    via(x, lower, "Metal2", "Metal3")
-pin("Metal3", "out", 250.0, -24.0)
+# nbias: M5's gate bus, on to M10 and M12 below the trunk
+NBIAS_X = 307.5
+nbias_y = m5.strap("top")
+for index in range(1, 8, 2):
+    gate_contact(m5.stripe(index), nbias_y)
+hwire("Metal2", m5.stripe(1), NBIAS_X, nbias_y)
+pin("Metal2", "nbias", m5.stripe(1), nbias_y)
 
-# nulling resistor, n1 at the top and cz at the bottom
-place(pcell("rppd", w="1u", l="8u", b=0), 264.5, -33.82)
-via(265.0, strap_y, "Metal1", "Metal2")
-rect("Metal1", 264.6, -36.5, 265.4, -34.0)
+# PMOS well: folding sources M3 and M4, bias diodes M11 and M13, output source M7, cascodes
+rect("NWell", 268.0, -33.5, 396.5, -2.4)
+rect("Metal1", 268.5, -4.2, 455.0, -2.8)
+for tie_x in range(270, 392, 12):
+    place(pcell("ntap1", w="4u", l="1u"), tie_x, -4.0)
+pin("Metal1", "vdd", 269.5, -3.5)
+VDD_Y = -3.5
+for tie_x in (272.0, 284.0, 296.0):
+    place(pcell("ntap1", w="4u", l="1u"), tie_x, -33.2)
+rect("Metal1", 268.5, -33.2, 300.0, -32.2)
+vwire("Metal1", 268.9, VDD_Y, -32.7, 0.6)
+
+# M3 and M4 as two 16/8 halves each, ABBA, on the pair's drain buses
+fold = []
+for k, side in enumerate("ABBA"):
+    device = Mos("pmos", 16, 8, 1, 270.0 + 9.7 * k, -21.0)
+    device.extend(0, VDD_Y)
+    via(device.stripe(1), PAIR_ROWS[0][2]["f1" if side == "A" else "f2"], "Metal1", "Metal2")
+    pd_y = device.strap("bottom")
+    gate_contact(device.x + 4.34, pd_y)
+    fold.append(device)
+for net in ("f1", "f2"):
+    hwire("Metal2", PAIR_X + 4.23, fold[-1].stripe(1), PAIR_ROWS[0][2][net], 0.4)
+
+# M11, the pd diode
+m11 = Mos("pmos", 15, 4, 2, 310.0, -12.5)
+for index in (0, 2):
+    m11.extend(index, VDD_Y)
+PD_X = m11.stripe(1)
+via(PD_X, -8.75, "Metal1", "Metal2")
+gate_contact(PD_X, m11.strap("bottom"))
+vwire("Metal2", PD_X, -8.75, pd_y)
+hwire("Metal2", fold[0].x + 4.34, PD_X, pd_y)
+
+# M13, the pc diode
+m13 = Mos("pmos", 2, 4, 1, 321.0, -7.0)
+m13.extend(0, VDD_Y)
+PC_X = m13.stripe(1)
+via(PC_X, -6.0, "Metal1", "Metal2")
+pc_top = m13.strap("bottom")
+gate_contact(m13.x + 2.34, pc_top)
+vwire("Metal2", PC_X, -6.0, pc_top)
+hwire("Metal2", m13.x + 2.34, PC_X, pc_top)
+
+# M7, the output source
+OUT_X = 394.5
+m7 = Mos("pmos", 112, 4, 14, 331.0, -13.0)
+pg_y = m7.strap("bottom")
+for index in range(0, 15, 2):
+    m7.extend(index, VDD_Y)
+for index in range(1, 14, 2):
+    via(m7.stripe(index), -9.0, "Metal1", "Metal2")
+    gate_contact(m7.stripe(index), pg_y)
+hwire("Metal2", m7.stripe(1), OUT_X, -9.0, 0.4)
+
+# cascodes M3c and M4c on the lower pair row's drain buses
+CASCODE_BUSES = {"d1": -28.5, "n1": -30.5}
+m3c = Mos("pmos", 16, 1, 2, 284.3, -31.0)
+m4c = Mos("pmos", 16, 1, 2, 290.6, -31.0)
+for device, source, drain in ((m3c, "f1", "d1"), (m4c, "f2", "n1")):
+    for index in (0, 2):
+        via(device.stripe(index), PAIR_ROWS[1][2][source], "Metal1", "Metal2")
+    via(device.stripe(1), CASCODE_BUSES[drain], "Metal1", "Metal2")
+    pc_y = device.strap("bottom")
+    gate_contact(device.stripe(1), pc_y)
+for net in ("f1", "f2"):
+    hwire("Metal2", PAIR_X + 4.23, m4c.stripe(2), PAIR_ROWS[1][2][net], 0.4)
+hwire("Metal2", m3c.stripe(1), PC_X, pc_y)
+
+# NMOS mirror below the trunk: each side is its rppd then its device, the same
+# way round, so both sides see the same wiring
+MIRROR_PITCH = 17.5
+mirror = []
+for k in range(2):
+    x = 279.0 + k * MIRROR_PITCH
+    device = Mos("nmos", 9, 4, 1, x, -52.0)
+    place(pcell("rppd", w="1u", l="11.345u", b=5, ps="0.7u"), x - 1.0, -43.8, rotation=2)
+    hwire("Metal1", x - 1.5, device.stripe(0), -43.52)
+    vwire("Metal1", x - 10.0, -43.52, TRUNK[0], 0.5)
+    mirror.append(device)
+m8, m9 = mirror
+D1_X, N1_X = m8.stripe(1), m9.stripe(1)
+mirror_y = m8.strap("bottom")
+m9.strap("bottom")
+for device in mirror:
+    gate_contact(device.x + 2.34, mirror_y)
+hwire("Metal2", m8.x + 2.34, m9.x + 2.34, mirror_y)
+via(D1_X, -45.0, "Metal1", "Metal2")
+vwire("Metal2", D1_X, -45.0, mirror_y)
+via(D1_X, -45.0, "Metal2", "Metal3")
+drop(N1_X, -45.0)
+hwire("Metal2", D1_X, m3c.stripe(1), CASCODE_BUSES["d1"], 0.4)
+hwire("Metal2", m4c.stripe(1), N1_X, CASCODE_BUSES["n1"], 0.4)
+for column, net in ((D1_X, "d1"), (N1_X, "n1")):
+    via(column, CASCODE_BUSES[net], "Metal2", "Metal3")
+vwire("Metal3", D1_X, CASCODE_BUSES["d1"], -45.0)
+vwire("Metal3", N1_X, CASCODE_BUSES["n1"], -55.0)
+
+# M10 (pd) and M12 (pc) from nbias
+m10 = Mos("nmos", 27, 4, 3, 310.0, -52.0)
+m12 = Mos("nmos", 8, 4, 1, 326.0, -52.0)
+for device in (m10, m12):
+    device.extend(0, TRUNK[0])
+m10.extend(2, TRUNK[0])
+for index in (1, 3):
+    via(m10.stripe(index), -47.5, "Metal1", "Metal2")
+hwire("Metal2", PD_X, m10.stripe(3), -47.5, 0.4)
+m10.strap("bottom")
+m12.strap("bottom")
+for x in (m10.stripe(1), m10.stripe(2), m12.x + 2.34):
+    gate_contact(x, mirror_y)
+hwire("Metal2", NBIAS_X, m12.x + 2.34, mirror_y)
+vwire("Metal3", NBIAS_X, nbias_y, mirror_y)
+for y in (nbias_y, mirror_y):
+    via(NBIAS_X, y, "Metal2", "Metal3")
+via(m12.stripe(1), -46.0, "Metal1", "Metal2")
+hwire("Metal2", PC_X, m12.stripe(1), -46.0)
+
+# pd and pc down from the well on Metal3
+vwire("Metal3", PD_X, -17.0, -47.5)
+via(PD_X, -17.0, "Metal2", "Metal4", 2, 2)
+via(PD_X, -47.5, "Metal2", "Metal3")
+vwire("Metal3", PC_X, pc_top, -46.0)
+for y in (pc_top, pc_y, -46.0):
+    via(PC_X, y, "Metal2", "Metal3")
+
+# M6, the output driver, gate on n1
+m6 = Mos("nmos", 24, 1, 4, 380.0, -49.0)
+for index in (0, 2, 4):
+    m6.extend(index, TRUNK[0])
+n1_gate_y = m6.strap("bottom")
+for index in (1, 3):
+    via(m6.stripe(index), -45.0, "Metal1", "Metal2")
+    gate_contact(m6.stripe(index), n1_gate_y)
+hwire("Metal2", m6.stripe(1), OUT_X, -45.0, 0.4)
+hwire("Metal2", m6.stripe(1), m6.stripe(3), n1_gate_y)
+N1_Y = -55.0
+via(N1_X, N1_Y, "Metal2", "Metal3")
+hwire("Metal2", N1_X, 383.0, N1_Y)
+vwire("Metal2", 383.0, N1_Y, n1_gate_y)
+
+# nulling resistor Rz, n1 at the top and cz at the bottom
+RZ_X = 370.0
+place(pcell("rppd", w="1u", l="2u", b=0), RZ_X, -59.0)
+via(RZ_X + 0.5, -56.72, "Metal1", "Metal2")
+vwire("Metal2", RZ_X + 0.5, N1_Y, -56.72)
+vwire("Metal1", RZ_X + 0.5, -59.28, -61.0, 0.5)
+
+# out: the Metal3 vertical joining M7's and M6's drains, down to the Miller capacitor
+vwire("Metal3", OUT_X, -9.0, -61.5)
+for y in (-9.0, -45.0):
+    via(OUT_X, y, "Metal2", "Metal3")
+via(OUT_X, -61.5, "Metal3", "Metal5", 2, 2)
+pin("Metal3", "out", OUT_X, -30.0)
+
+# start-up corner: filter resistor Rf with the switch across it, bypass resistor and inverter
+# Both rhigh resistors hang from their contacts below the vdd rail.
+place(pcell("rhigh", w="0.5u", l="27.235u", b=11, ps="0.7u"), 398.5, -6.3, mirror=True)
+place(pcell("rhigh", w="0.5u", l="29.585u", b=21, ps="0.7u"), 414.5, -6.3, mirror=True)
+RES_Y = -6.02
+RF_PD_X, RF_PG_X = 398.75, 411.95
+VDD_RES_X, BYP_RES_X = 414.75, 439.95
+PG_X = 413.3
+vwire("Metal1", VDD_RES_X, RES_Y, VDD_Y, 0.46)
+
+# pg: M7's gates, Rf, the switch and Cf
+via(RF_PG_X, RES_Y, "Metal1", "Metal2")
+vwire("Metal2", RF_PG_X, RES_Y, pg_y)
+hwire("Metal2", m7.stripe(1), PG_X, pg_y)
+vwire("Metal3", PG_X, pg_y, -61.0)
+
+# pd to Rf and the switch on Metal4
+PD_Y = -17.0
+switch_x = 403.0
+via(RF_PD_X, RES_Y, "Metal1", "Metal4", 2, 2)
+vwire("Metal4", RF_PD_X, RES_Y, PD_Y, 0.6)
+hwire("Metal4", PD_X, switch_x + 0.15, PD_Y, 0.6)
+
+# switch under Rf, just above the trunk
+switch = Mos("nmos", 2, 0.5, 1, switch_x, -38.4)
+hold_y = switch.strap("top")
+gate_contact(switch.x + 0.59, hold_y)
+via(switch.stripe(0), -37.4, "Metal1", "Metal4", 2, 2)
+vwire("Metal4", switch.stripe(0), -37.4, PD_Y, 0.6)
+via(switch.stripe(1), -37.4, "Metal1", "Metal2")
+hwire("Metal2", switch.stripe(1), PG_X, -37.4)
+for y in (pg_y, -37.4):
+    via(PG_X, y, "Metal2", "Metal3")
+
+# inverter: Minv_p in its own well under the vdd rail, Minv_n below it
+rect("NWell", 442.0, -10.0, 450.0, -2.4)
+place(pcell("ntap1", w="4u", l="1u"), 444.0, -4.0)
+inv_p = Mos("pmos", 1, 0.5, 1, 445.5, -7.0)
+inv_n = Mos("nmos", 0.5, 0.5, 1, 445.5, -20.5)
+inv_p.extend(0, VDD_Y)
+inv_n.extend(0, TRUNK[1])
+HOLD_X = inv_p.stripe(1)
+vwire("Metal1", HOLD_X, inv_p.y, inv_n.top(), 0.16)
+BYP_GATE_X = 444.4
+byp_top = inv_p.strap("bottom", left=BYP_GATE_X - 0.3)
+byp_bottom = inv_n.strap("top", left=BYP_GATE_X - 0.3)
+for y in (byp_top, byp_bottom):
+    gate_contact(BYP_GATE_X, y)
+vwire("Metal2", BYP_GATE_X, byp_top, byp_bottom)
+via(BYP_RES_X, RES_Y, "Metal1", "Metal2")
+vwire("Metal2", BYP_RES_X, RES_Y, -9.0)
+BYP_X = 448.0
+hwire("Metal2", BYP_RES_X, BYP_X, -9.0)
+
+# hold from the inverter to the switch's gate
+via(HOLD_X, -20.25, "Metal1", "Metal2")
+vwire("Metal2", HOLD_X, -20.25, hold_y)
+hwire("Metal2", switch.x + 0.59, HOLD_X, hold_y)
+
+# Miller capacitor: four 35.25 x 141 um MIMs in parallel, because one MIM may not exceed
+# 5625 um2 (MIM.g). Their bottom plates (out) touch, and one TopMetal1 sheet joins the tops (cz).
+CAP_TOP = -63.6
+for k in range(4):
+    place(pcell("cmim", w="35.25u", l="141u"), 249.6 + 36.45 * k, CAP_TOP - 141.0)
+rect("Metal5", 249.0, CAP_TOP - 141.6, 394.8, CAP_TOP + 0.6)
+rect("TopMetal1", 249.585, CAP_TOP - 141.06, 394.215, CAP_TOP + 0.06)
+rect("Metal5", 394.0, CAP_TOP, 394.85, -61.15)
 place(pcell("via_stack", b_layer="Metal1", t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1),
-      265.0, -36.0)
+      RZ_X + 0.5, -61.0)
+rect("TopMetal1", RZ_X + 0.5 - 0.82, CAP_TOP - 3.0, RZ_X + 0.5 + 0.82, -61.0)
 
-# Miller capacitor: two 50 x 100 um MIMs in parallel, because one MIM may not exceed 5625 um2
-for mim_x in (282.0, 334.0):
-    place(pcell("cmim", w="50u", l="100u"), mim_x, -127.0)
-rect("Metal5", 332.0, -127.6, 334.0, -26.4)
-rect("TopMetal1", 264.2, -37.0, 384.0, -35.0)
-rect("Metal5", 276.0, -29.0, 282.0, -27.0)
-rect("Metal3", 249.75, -28.25, 278.5, -27.75)
-via(278.0, -28.0, "Metal3", "Metal5", 2, 2)
+# filter and bypass capacitors beside it
+place(pcell("cmim", w="58u", l="58u"), 396.6, CAP_TOP - 58.0)
+place(pcell("cmim", w="41u", l="41u"), 413.6, -165.0)
+place(pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1),
+      PG_X, -61.0)
+rect("TopMetal1", PG_X - 0.82, CAP_TOP - 3.0, PG_X + 0.82, -61.0)
+
+# vdd to Cf's bottom plate on Metal5
+via(450.0, VDD_Y, "Metal1", "Metal5", 2, 2)
+vwire("Metal5", 450.0, VDD_Y, CAP_TOP, 1.0)
+
+# byp down to Cbyp's top plate on Metal4, under Cf
+via(BYP_X, -9.0, "Metal2", "Metal4", 2, 2)
+vwire("Metal4", BYP_X, -9.0, -140.0, 0.6)
+hwire("Metal4", 406.0, BYP_X, -140.0, 0.6)
+place(pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1),
+      406.0, -140.0)
+rect("TopMetal1", 405.18, -140.82, 416.6, -139.18)
+
+# vss to Cbyp's bottom plate on Metal4
+via(452.0, -40.0, "Metal1", "Metal4", 2, 2)
+vwire("Metal4", 452.0, -40.0, -167.8, 0.6)
+via(452.0, -167.8, "Metal4", "Metal5", 2, 2)
+rect("Metal5", 451.0, -168.3, 453.0, -165.0)
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/sb_core.gds")
