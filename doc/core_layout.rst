@@ -2,9 +2,10 @@ Drawn core
 ==========
 
 sb_core holds the OTA, the replica and the sink bank in one cell. ``layout/sb_core.py`` places the
-kit's PCells (SG13_dev: nmos, pmos, rppd, cmim, ptap1, ntap1, via_stack) and draws the wires between
-them as plain rectangles. ``make layout`` runs it in KLayout and writes ``build/gds/sb_core.gds``,
-and ``make picture`` redraws ``doc/sb_core.png`` from that file.
+kit's PCells (SG13_dev: nmos, pmos, rppd, rhigh, cmim, ptap1, ntap1, via_stack) and draws the wires
+between them as plain rectangles. ``make layout`` runs it in KLayout and writes
+``build/gds/sb_core.gds``, and ``make picture`` redraws ``doc/sb_core.png`` from that file. The cell
+is 456 x 228.4 um (104,150 um2).
 
 .. image:: sb_core.png
 
@@ -19,15 +20,63 @@ slot's centre line, and the riser drops a via onto the gate line, which runs on 
 sink0 to sink15 and nowhere near a column wire. The dummies have drain, gates and source on vss.
 The replica's riser runs on to its own drain and then down to the OTA as rep.
 
-The OTA sits under the middle of the row. The input pair is split into four 20/2 um instances per
-side in the order ABBAABBA, so both sides share one centroid. The NMOS devices (pair, tail M5 and
-output sink M7) share a vss rail with substrate ties, and the PMOS devices (mirror M3 and M4, output
-M6) sit in one NWell with a vdd rail of well ties along its lower edge. The Miller capacitor is two
-50 x 100 um MIMs in parallel beside the OTA, because one MIM may not exceed 5625 um2 (MIM.g). LVS
-merges the two into the schematic's single 100 x 100 um capacitor.
+The OTA is drawn below the row, with its input pair directly under the replica's slot, so rep and
+vg reach the pair on short verticals. Each side of the pair is four 40/4 um instances in two rows,
+ABBA over BAAB (A is M1 with its gate on vg, B is M2 with its gate on rep), so both sides share one
+centroid in x and in y. The lower row is the upper one turned by 180 degrees with the sides swapped,
+which gives M1 and M2 the same drain buses, gate stubs and contacts. The gates meet on two Metal3
+lines in the channel between the rows, and rep drops to Metal4 where it crosses the vg line. The
+drains run on Metal2 buses straight on to the folding devices, and the tail M5 sits below the pair.
 
-Every N+ area lies within 20 um of a substrate tie (LU.b). The sink slot needs a second tie beside
-M1 for this, because M1's far edge is 22 um from the rail.
+One NWell to the right of the pair holds the folding sources M3 and M4 (two 16/8 um halves each, in
+the order ABBA on the pair's drain buses), the diodes M11 (pd) and M13 (pc), the output source M7 and,
+in a lower row, the cascodes M3c and M4c. A Metal1 vss trunk with substrate ties runs under the well,
+and the NMOS devices hang below it: the mirror M8 and M9, each with its rppd degeneration resistor
+on the same side, M10, M12, the output driver M6 and Rz. The start-up parts sit at the right end:
+Rf with the switch across it, the bypass rhigh and the inverter, whose PMOS has its own small well.
+
+The capacitors fill the lower right. Cc is four 35.25 x 141 um MIMs in parallel, because one MIM
+may not exceed 5625 um2 (MIM.g). Their bottom plates (out) touch and one TopMetal1 sheet joins the
+top plates (cz), and LVS merges the four into the schematic's 141 x 141 um capacitor. Cf (58 x 58 um)
+and Cbyp (41 x 41 um) are single MIMs beside it.
+
+The lower left, from x = 0 to 248 um and y = -63 to -205 um (248 x 142 um), is left free for the
+replica filter, which will go between rep and the OTA's inp. The strip above it, left of the pair,
+is free as well. Until the filter is drawn, rep runs straight to the B gates of the pair, as in
+``cells/sb_core.spice``.
+
+The OTA's trunk meets the row's rail only through the Metal1 link in col6's slot, so the OTA's own
+current does not flow in the bank rail. Every N+ area lies within 20 um of a substrate tie (LU.b).
+The sink slot needs a second tie beside M1 for this, because M1's far edge is 22 um from the rail. The
+cascodes get a row of well ties along the lower edge of the NWell, because they lie more than 20 um
+from the vdd rail's ties (LU.a).
+
+Long resistors are drawn as the PCells' own serpentines, with an odd number of bends so both
+contacts are at one end. LVS and the kit's model both take the PCell's stripe length l, its bends b
+and the stripe spacing ps, so the schematic gives those three, with l chosen so that the total
+length (b + 1) l + (2 w / 1.85 + ps) b of the model comes nearest to the designed one. The stripe
+spacing is 0.7 um for both kinds, because at 0.4 um the pSD and EXTBlock around the contacts leave
+notches under 0.31 um (pSD.b and EXTB.b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - resistor
+     - designed length
+     - drawn (w, l, b, ps)
+     - total length in the model
+   * - Re1, Re2 (rppd)
+     - 77 um
+     - 1 um, 11.345 um, 5, 0.7 um
+     - 77.01 um
+   * - Rf (rhigh)
+     - 340 um
+     - 0.5 um, 27.235 um, 11, 0.7 um
+     - 339.99 um
+   * - bypass (rhigh)
+     - 676 um
+     - 0.5 um, 29.585 um, 21, 0.7 um
+     - 676.01 um
 
 Bank rail
 ---------
@@ -159,19 +208,22 @@ Every port is labelled on metal in the top cell.
    * - col0 .. col15
      - Metal2
      - upper edge of the row, one per slot
-   * - rep, vg
+   * - rep
      - Metal3
-     - the two verticals between the replica slot and the input pair
+     - the short vertical under the replica's slot, before rep drops to Metal4
+   * - vg
+     - Metal3
+     - the vertical from the gate line down to the pair's vg line
    * - out
      - Metal3
-     - the vertical that joins the drains of M6 and M7
+     - the vertical that joins the drains of M7 and M6 and runs down to Cc
    * - nbias
      - Metal2
-     - the gate bus of M7
+     - the gate bus of M5
    * - vss
      - Metal1, Metal5
-     - the link between the row's rail and the OTA's rail, and the rail's strap over both dummies and
-       over the replica
+     - the link between the row's rail and the OTA's trunk, and the rail's strap over both dummies
+       and over the replica
    * - vdd
      - Metal1
      - the PMOS rail
@@ -182,10 +234,13 @@ between them on the extracted core.
 Results
 -------
 
-``signoff run signoff/sb_core.toml`` gives zero DRC errors, an LVS match (66 devices after merging,
-22 ports) and the row core_rout. The figures below are from the CI sign-off runs of
-``signoff/sb_core.toml`` (corerout, the core alone) and ``signoff/screenbias.toml`` (the whole macro,
-trimmed to 5.0 uA, with sb_ref and sb_dac on the schematic), both with the core extracted.
+``signoff run -j 2 signoff/sb_core.toml`` gives zero DRC errors, an LVS match (83 devices after
+merging, 22 ports), the row core_rout and SIGNOFF PASS, and the planted fault column_pin_short is
+still caught by LVS. ``make rules`` finds no LU.b or wide-line spacing violation. The figures below
+are from runs of commit b5afe23, all with the core extracted: corerout from that sign-off run (the
+core alone), and loop and bank from ``signoff sim signoff/screenbias.toml loop --corner C`` and
+``signoff sim signoff/screenbias.toml bank --corner C`` (the whole macro, trimmed to 5.0 uA, with
+sb_dac extracted and sb_ref on its schematic).
 
 .. list-table::
    :header-rows: 1
@@ -194,39 +249,39 @@ trimmed to 5.0 uA, with sb_ref and sb_dac on the schematic), both with the core 
      - tt
      - ss_1v08_m20c
      - ff_1v32_85c
-     - target
+     - limit
    * - corerout delta_pct (%)
      - 1.500
-     - 1.767
+     - 1.768
      - 1.325
      - at most 5 (core_rout)
-   * - rout delta_pct, whole macro (%)
-     - 1.500
-     - 1.770
-     - 1.327
-     - at most 2.5
    * - loop pm_deg, whole macro (deg)
-     - 85.5
-     - 87.0
-     - 83.4
-     - at least 62
+     - 69.7
+     - 75.9
+     - 62.8
+     - at least 55 (phase_margin)
+   * - loop ugf_mhz, whole macro (MHz)
+     - 1.13
+     - 0.89
+     - 1.34
+     -
    * - bank settle_ns, whole macro (ns)
-     - 103.3
-     - 113.3
-     - 95.7
-     - at most 120
+     - 106.2
+     - 108.8
+     - 108.4
+     - at most 150 (recovery)
 
-The same benches on the schematic core (``signoff sim ... --schematic`` on the same commit, tt,
-ss_1v08_m20c and ff_1v32_85c) give 102.9, 112.8 and 95.4 ns of recovery, 86.1, 87.4 and 84.0 deg of
-phase margin, and rout within 0.01% of the extracted figures. The drawn wiring costs about 0.5 ns of
-recovery and 0.5 deg of margin.
+The same two benches with every block on its schematic (``--schematic``, same commit) give
+62.6 deg of phase margin at ff_1v32_85c and 105.7 ns of recovery at tt. The drawn wiring costs
+about 0.5 ns of recovery and moves the margin by less than 0.3 deg.
 
 Capacitance
 -----------
 
 ``signoff extract signoff/sb_core.toml`` writes ``build/extracted/sb_core.spice``, which keeps the
-net names col0 .. col15 and vg. Every column reads the same 0.97 fF of wiring: 0.62 fF to vg (its
-drain stripe beside M1's poly fingers), 0.23 fF to M1's source node and 0.12 fF to vss.
+net names col0 .. col15 and vg. The figures here are from that extraction of commit b5afe23. Every
+column reads the same 0.97 fF of wiring: 0.62 fF to vg (its drain stripe beside M1's poly fingers),
+0.23 fF to M1's source node and 0.12 fF to vss.
 
 The device part comes from an AC run of one schematic sink with the gate held at the replica
 voltage (the imaginary part of the drain admittance over omega, at 1 MHz). It is 21.9 fF at a
@@ -234,9 +289,12 @@ voltage (the imaginary part of the drain admittance over omega, at 1 MHz). It is
 therefore well above its 10 fF budget, and the layout adds only about 1 fF of it
 (see :doc:`notes/column_drain_capacitance`).
 
-The gate line carries 534 fF of extracted capacitance. Note that Magic counts every gate area on a
-net as area capacitance to the substrate (its poly layers include the transistor layers), so
-283 fF of that figure is the channel area of the 16 sinks and of the A side of the input pair
-(3232 um2 at 87 aF/um2). The other 251 fF is the edges of those gate fingers and the routing itself
-(the Metal3 line, the risers, the short straps and the vias), of which 41 fF lies under the vss
-straps over M2b. The columns keep their 0.97 fF with the straps in place.
+The gate line carries 602.6 fF of extracted capacitance, against 533.7 fF with the previous OTA's
+drawing. Note that Magic counts every gate area on a net as area capacitance to the substrate (its
+poly layers include the transistor layers), so 323 fF of that figure is the channel area of the 16
+sinks and of the A side of the input pair (3712 um2 at 87 aF/um2). The other 280 fF is the edges of
+those gate fingers and the routing itself (the Metal3 line, the risers, the pair's gate stubs and
+its vg line, and the vias), of which 29 fF couples to the OTA's own nodes (10.3 fF to tail, 9.7 fF to
+f1, 5.4 fF to rep and 3.3 fF to f2). Most of the rise is the pair itself: its A side has four times
+the gate area of the previous pair (640 against 160 um2), which adds 42 fF. The vg and rep lines in
+the pair's channel are 1.2 um apart, because at 0.4 um they coupled 8.9 fF.
