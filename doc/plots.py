@@ -1,4 +1,4 @@
-"""Datasheet plots and figure tables from one sign-off run: python doc/plots.py RUN_FOLDER DRIFT_FOLDER RUN_NAME."""
+"""Datasheet plots and tables: python doc/plots.py RUN_FOLDER DRIFT_FOLDER RUN_NAME BEFORE_FOLDER BEFORE_NAME."""
 
 import csv
 import sys
@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.records import RecordError, columns_like, read_table  # noqa: E402
+from measure.supply import worst_curve  # noqa: E402
 
 DOC = ROOT / "doc"
 SIZE = (5.6, 3.4)
@@ -77,6 +78,39 @@ def column_voltage(run):
     axis.set_xlabel("column voltage (V)")
     axis.set_ylabel("sink current (uA)")
     save(figure, "current_column_voltage.png")
+
+
+def supply_records(run):
+    """Frequency and the worst sink's change per volt of vdd in percent, from a run's supply bench at tt."""
+    folder = run / "spec" / "supply" / "tt"
+    table = read_table(folder / "supply_ac.txt")
+    live = read_table(folder / "supply_op.txt")
+    sinks = [table[f"i{k}"] for k in range(16)]
+    dc = [values[0] for _, values in columns_like(live, "i(vm")]
+    return table["frequency"], worst_curve(sinks, dc)
+
+
+def supply_curve(run, before, names):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for folder, label, style in ((before, names[1], "--"), (run, names[0], "-")):
+        frequency, curve = supply_records(folder)
+        axis.loglog(frequency, curve, style, label=label)
+    axis.axhline(20, color="grey", linestyle=":", linewidth=0.8, label="supply_rejection limit")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("worst sink current change (%/V)")
+    axis.legend(fontsize=7)
+    save(figure, "supply_rejection.png")
+
+
+def noise_spectrum(run, before, names):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for folder, label, style in ((before, names[1], "--"), (run, names[0], "-")):
+        table = read_table(folder / "spec" / "linenoise" / "tt" / "linenoise_line.txt")
+        axis.loglog(table["frequency"], table["line"] * 1e9, style, label=label)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gate line noise (nV/rtHz)")
+    axis.legend(fontsize=7)
+    save(figure, "line_noise.png")
 
 
 def temperature(drift):
@@ -214,12 +248,14 @@ def layouts():
 
 
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 6:
         print(__doc__, file=sys.stderr)
         return 2
-    run, drift, name = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    run, drift, name, before, before_name = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3], Path(sys.argv[4]), sys.argv[5]
     try:
         figure_tables(run, drift, name)
+        supply_curve(run, before, (name, before_name))
+        noise_spectrum(run, before, (name, before_name))
         model_curve(run)
         recovery_waveform(run)
         column_voltage(run)

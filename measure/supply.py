@@ -37,7 +37,21 @@ def rejection(frequency, sinks, dc_currents, rep, line, band=BAND):
 
     inside = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
     share = magnitudes[:, inside] / mean * 100
+    if share.size == 0:
+        raise RecordError("no point of the sweep lies in the band")
     sink, point = np.unravel_index(np.argmax(share), share.shape)
     at = np.nonzero(inside)[0][point]
     return {"psr_pct_per_v": float(share[sink, point]), "peak_hz": float(frequency[at]), "worst_sink": int(sink),
             "rep_vv": float(rep[at]), "vg_vv": float(line[at]), "mean_ua": float(mean * 1e6)}
+
+
+def worst_curve(sinks, dc_currents):
+    """Largest change of any sink per volt of vdd at each frequency, in percent of the bank mean."""
+    magnitudes = np.asarray(sinks, dtype=float)
+    dc = np.asarray(dc_currents, dtype=float)
+    if magnitudes.ndim != 2 or magnitudes.shape[0] != dc.size or not np.all(np.isfinite(magnitudes)):
+        raise RecordError("the sink transfers do not match the sinks")
+    mean = dc.mean()
+    if not CURRENT_WINDOW[0] <= mean <= CURRENT_WINDOW[1]:
+        raise RecordError(f"bank mean {mean * 1e6:.3f} uA lies outside 2 to 12 uA, so the macro is not running")
+    return magnitudes.max(axis=0) / mean * 100

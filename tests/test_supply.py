@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.records import RecordError
-from measure.supply import rejection
+from measure.supply import rejection, worst_curve
 
 FREQUENCY = np.logspace(3, 7, 81)
 DC = np.full(16, 5e-6)
@@ -65,3 +65,18 @@ def test_garbled_records_fail():
     broken[2][3] = np.nan
     with pytest.raises(RecordError):
         rejection(FREQUENCY, broken, DC, np.zeros(81), np.zeros(81))
+
+
+@pytest.mark.parametrize("worst", [0, 15])
+def test_worst_curve_takes_the_largest_sink_at_each_frequency(worst):
+    sinks = np.full((16, 3), 0.1e-6)
+    sinks[worst] = [0.2e-6, 0.05e-6, 1e-6]
+    curve = worst_curve(sinks, DC)
+    assert curve == pytest.approx([4.0, 2.0, 20.0])
+
+
+def test_worst_curve_refuses_a_dead_macro_or_a_short_record():
+    with pytest.raises(RecordError):
+        worst_curve(np.full((16, 3), 1e-7), np.zeros(16))
+    with pytest.raises(RecordError):
+        worst_curve(np.full((15, 3), 1e-7), DC)
