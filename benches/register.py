@@ -25,8 +25,12 @@ WRITTEN_CODE, WRITTEN_SETTING = 40, 6
 SETTING_STEP = 1.088
 
 # sequence, in seconds
-RESET_START, RESET_END = 10e-9, 60e-9
-SETTLE = 2e-6
+# The tester writes the register during power-up, while the replica filter is still bypassed, as the
+# datasheet asks. A write after the bypass has ended settles with the filter's 4.4 us time constant.
+RAMP = 1e-6
+RESET_END = 1.2e-6
+WRITE = 1.5e-6
+WRITTEN = 9e-6
 WINDOW = 200e-9
 EDGE = 2e-9
 STEP_FALL, STEP_RISE, STEP_END = 0.0, 700e-9, 1300e-9
@@ -43,11 +47,10 @@ xwire col 0 cap_cmim w=25.8u l=25.8u
 
 
 def times():
-    """Times of the sequence: the write's clock edge, both reading windows' ends and the two row-select edges."""
-    write = RESET_END + SETTLE
-    written = write + SETTLE
-    return {"write": write, "reset_reading": write - 50e-9, "written_reading": written,
-            "fall": written + STEP_FALL, "rise": written + STEP_RISE, "stop": written + STEP_END}
+    """Times of the sequence: the write's clock edge, the reset pins' reading, the written reading's end
+    and the two row-select edges."""
+    return {"write": WRITE, "reset_reading": WRITE - 100e-9, "written_reading": WRITTEN,
+            "fall": WRITTEN + STEP_FALL, "rise": WRITTEN + STEP_RISE, "stop": WRITTEN + STEP_END}
 
 
 def pwl(points, supply):
@@ -58,15 +61,16 @@ def edge(time, before, after):
     return [(time, before), (time + EDGE, after)]
 
 
-def macro(header, netlist, supply, pixel_supply, selects, fd_a, fd_b, pins):
-    """The macro with its 16 pixel columns and ammeters; pins is the text that drives t0 .. r2."""
+def macro(header, netlist, supply, pixel_supply, selects, fd_a, fd_b, pins, ramp=None):
+    """The macro with its 16 pixel columns and ammeters; pins is the text that drives t0 .. r2, and
+    ramp, where given, the time the supply takes to rise from 0."""
     columns = "\n".join(f"xcolumn{k} wire{k} rsa rsb fda fdb vpix pixel_column\nvm{k} wire{k} col{k} 0"
                         for k in range(COLUMNS))
     ports = " ".join(f"col{k}" for k in range(COLUMNS))
     return f""".include {header}
 .include {netlist}
 .include {ROOT}/cells/screenbias.spice
-vsup vdd 0 {supply:g}
+vsup vdd 0 {supply:g}{f" pwl(0 0 {ramp:g} {supply:g})" if ramp else ""}
 vpixel vpix 0 {pixel_supply:g}
 {pins}
 xdut vdd 0 {ports} {' '.join(PINS)} screenbias
@@ -84,10 +88,16 @@ rselb selb_drive rsb 200
 
 
 def level_search(header, netlist, supply, pixel_supply):
-    """Deck that finds the floating-diffusion levels at the written code, pins held by sources as on a tester."""
+    """Deck that finds the floating-diffusion levels at the written code, pins held by sources as on a
+    tester, and then reads the bank mean at the reset code with row A selected."""
     code, setting = split(word(WRITTEN_CODE, WRITTEN_SETTING))
     bits = [code >> bit & 1 for bit in range(CODE_BITS)] + [setting >> bit & 1 for bit in range(BITS - CODE_BITS)]
     pins = "\n".join(f"v{pin} drive_{pin} 0 {bit * supply:g}\nr{pin} drive_{pin} {pin} 1k" for pin, bit in zip(PINS, bits))
+    reset_code, reset_setting = split(word(RESET_CODE, RESET_SETTING))
+    reset_bits = [reset_code >> bit & 1 for bit in range(CODE_BITS)]
+    reset_bits += [reset_setting >> bit & 1 for bit in range(BITS - CODE_BITS)]
+    to_reset = "\n".join(f"alter v{pin} dc = {bit * supply:g}" for pin, bit in zip(PINS, reset_bits))
+    mean = " + ".join(f"i(vm{k})" for k in range(COLUMNS))
     body = macro(header, netlist, supply, pixel_supply, (f"{pixel_supply:g}", "0"), 2.0, 1.5, pins)
     return f"""* register: floating-diffusion levels for the row-select steps at the written code
 {body}
@@ -111,6 +121,15 @@ repeat 6
   set level = "$&next"
 end
 echo "fd_b_v = $level"
+
+* the bank at the reset code, row A selected
+alter vfdb dc = $level
+alter voffa dc = 0
+alter voffb dc = 0
+{to_reset}
+op
+let reset_mean = ({mean}) / {COLUMNS}
+echo "reset_mean_a = $&reset_mean"
 .endc
 .end
 """
@@ -121,7 +140,7 @@ def transient(header, netlist, supply, pixel_supply, fd_a, fd_b):
     at = times()
     signals = {
         "clk": [(0, 0)] + edge(at["write"], 0, 1) + edge(at["write"] + 50e-9, 1, 0),
-        "rst_n": [(0, 1)] + edge(RESET_START, 1, 0) + edge(RESET_END, 0, 1),
+        "rst_n": [(0, 0)] + edge(RESET_END, 0, 1),
         "we": [(0, 0)] + edge(at["write"] - 50e-9, 0, 1) + edge(at["write"] + 100e-9, 1, 0),
     }
     value = word(WRITTEN_CODE, WRITTEN_SETTING)
@@ -141,7 +160,7 @@ alevels [{' '.join('x_' + name for name in outputs)}] [{' '.join(outputs)}] to_l
 
     select_a = pwl([(0, 1)] + edge(at["fall"], 1, 0) + edge(at["rise"] + EDGE, 0, 1), pixel_supply)
     select_b = pwl([(0, 0)] + edge(at["fall"] + EDGE, 0, 1) + edge(at["rise"], 1, 0), pixel_supply)
-    body = macro(header, netlist, supply, pixel_supply, (select_a, select_b), fd_a, fd_b, pins)
+    body = macro(header, netlist, supply, pixel_supply, (select_a, select_b), fd_a, fd_b, pins, RAMP)
     currents = " ".join(f"i(vm{k})" for k in range(COLUMNS))
     return f"""* register: the macro's trim pins driven by sb_trim_reg under d_cosim
 .model trim_register d_cosim simulation="ivlng" sim_args=["sb_trim_reg"]
@@ -190,7 +209,8 @@ def pin_word(table, at, supply):
     return value
 
 
-def figures(table, supply):
+def figures(table, supply, reset_mean):
+    """Figures of the run; reset_mean is the bank mean in A at the reset code from the operating point."""
     at = times()
     time = table["time"]
     if time[-1] < at["stop"] - 1e-9:
@@ -198,7 +218,9 @@ def figures(table, supply):
     currents = columns_like(table, "i(vm")
     if len(currents) != COLUMNS:
         raise RecordError(f"the record has {len(currents)} sink currents, not {COLUMNS}")
-    reset_mean, reset_drift = bank_mean(time, currents, at["reset_reading"])
+    if not CURRENT_WINDOW[0] <= reset_mean <= CURRENT_WINDOW[1]:
+        raise RecordError(f"bank mean {reset_mean * 1e6:.3f} uA at the reset code lies outside 2 to 12 uA, "
+                          "so the macro is not running")
     written_mean, written_drift = bank_mean(time, currents, at["written_reading"])
     ratio = written_mean / reset_mean
 
@@ -214,7 +236,6 @@ def figures(table, supply):
         "ratio": ratio,
         "expected_ratio": expected_ratio(),
         "write_error_pct": abs(ratio / expected_ratio() - 1) * 100,
-        "reset_drift_pct": reset_drift * 100,
         "written_drift_pct": written_drift * 100,
         "reset_pins_code": reset_code,
         "reset_pins_setting": reset_setting,
@@ -254,10 +275,10 @@ def main():
         if build.returncode != 0:
             raise RecordError(f"the Icarus build failed: {build.stderr[-600:]}")
         log = ngspice(level_search(header, netlist, supply, pixel_supply), folder, "levels")
-        fd_a, fd_b = echoed(log, "fd_a_v"), echoed(log, "fd_b_v")
+        fd_a, fd_b, reset_mean = echoed(log, "fd_a_v"), echoed(log, "fd_b_v"), echoed(log, "reset_mean_a")
         (folder / "register.txt").unlink(missing_ok=True)
         ngspice(transient(header, netlist, supply, pixel_supply, fd_a, fd_b), folder, "register")
-        result = {"fd_a_v": fd_a, "fd_b_v": fd_b} | figures(read_table(folder / "register.txt"), supply)
+        result = {"fd_a_v": fd_a, "fd_b_v": fd_b} | figures(read_table(folder / "register.txt"), supply, reset_mean)
     except (RecordError, KeyError) as error:
         print(f"register: {error!r}", file=sys.stderr)
         return 1

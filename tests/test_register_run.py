@@ -48,3 +48,13 @@ def test_pin_word_reads_code_and_setting(code, setting):
 def test_pin_at_mid_supply_is_refused():
     with pytest.raises(RecordError):
         pin_word(table_for(word(40, 6), middle=0.55), 0.5e-6, 1.2)
+
+
+@pytest.mark.parametrize("reset_mean", [0.0, 40e-6])
+def test_dead_reset_reading_is_refused(reset_mean):
+    from benches.register import figures, times
+
+    time = np.linspace(0, times()["stop"], 101)
+    table = {"time": time} | {f"i(vm{k})": np.full(time.size, 5e-6) for k in range(16)}
+    with pytest.raises(RecordError, match="reset code"):
+        figures(table, 1.2, reset_mean)
