@@ -140,7 +140,8 @@ def transient(header, netlist, supply, pixel_supply, fd_a, fd_b):
     at = times()
     signals = {
         "clk": [(0, 0)] + edge(at["write"], 0, 1) + edge(at["write"] + 50e-9, 1, 0),
-        "rst_n": [(0, 0)] + edge(RESET_END, 0, 1),
+        # pulsed after t = 0, because Icarus sees no falling edge on a reset that starts low
+        "rst_n": [(0, 1)] + edge(10e-9, 1, 0) + edge(RESET_END, 0, 1),
         "we": [(0, 0)] + edge(at["write"] - 50e-9, 0, 1) + edge(at["write"] + 100e-9, 1, 0),
     }
     value = word(WRITTEN_CODE, WRITTEN_SETTING)
@@ -222,14 +223,17 @@ def figures(table, supply, reset_mean):
         raise RecordError(f"bank mean {reset_mean * 1e6:.3f} uA at the reset code lies outside 2 to 12 uA, "
                           "so the macro is not running")
     written_mean, written_drift = bank_mean(time, currents, at["written_reading"])
+    reset_code, reset_setting = split(pin_word(table, at["reset_reading"], supply))
+    written_code, written_setting = split(pin_word(table, at["written_reading"], supply))
+    if (reset_code, reset_setting) != (RESET_CODE, RESET_SETTING):
+        raise RecordError(f"the pins carry code {reset_code} in setting {reset_setting} after reset, "
+                          f"not {RESET_CODE} in setting {RESET_SETTING}, so the reading at reset is not the register's")
     ratio = written_mean / reset_mean
 
     # the row-select steps, from just before the first edge
     steps = time >= at["fall"] - WINDOW
     settled = recovery(time[steps], table["v(rsa)"][steps], table["v(rsb)"][steps],
                        [(name, values[steps]) for name, values in currents])
-    reset_code, reset_setting = split(pin_word(table, at["reset_reading"], supply))
-    written_code, written_setting = split(pin_word(table, at["written_reading"], supply))
     return {
         "reset_mean_ua": reset_mean * 1e6,
         "written_mean_ua": written_mean * 1e6,

@@ -58,3 +58,13 @@ def test_dead_reset_reading_is_refused(reset_mean):
     table = {"time": time} | {f"i(vm{k})": np.full(time.size, 5e-6) for k in range(16)}
     with pytest.raises(RecordError, match="reset code"):
         figures(table, 1.2, reset_mean)
+
+
+def test_register_that_does_not_reset_is_refused():
+    from benches.register import figures, times
+
+    time = np.linspace(0, times()["stop"], 20001)
+    table = {"time": time} | {f"i(vm{k})": np.full(time.size, 5e-6) for k in range(16)}
+    table |= {f"v({pin})": np.zeros(time.size) for pin in PINS}
+    with pytest.raises(RecordError, match="after reset"):
+        figures(table, 1.2, 5e-6)
