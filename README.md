@@ -22,8 +22,8 @@ the gate line.
   +---------------------------+               +-----------------------------+         |
               | nbias        +------------------------------------------------------|-------+
               +------------->| sb_core (drawn)                                      v       |
-                             |  +---------+  (+) <-------------- replica (diode)           |
-                             |  | sb_ota  |  (-) <--+                                      |
+                             |  +---------+  (+) <-- sb_filter <-- replica (diode)         |
+                             |  | sb_ota  |  (-) <--+  (124 k, 35 pF, start-up bypass)     |
                              |  |     out |--> out  |   16 x sb_sink, a dummy at each end  |--> col0..col15
                              |  +---------+    vg --+--> gate line                         |
                              +-------------------------------------------------------------+
@@ -51,11 +51,17 @@ The DAC is drawn as a unit array inside a ring of dummy units, with the 50-unit 
 middle and each binary group placed in pairs mirrored through the centre, so that a linear gradient
 cancels in every group (see "Drawn DAC" in doc/).
 
-The DAC current flows into a diode-connected replica sink in the middle of the bank. A two-stage
-Miller OTA with an NMOS input pair copies the replica's gate voltage onto the gate line of the 16
-sinks (about 23 pF). Its output stage (about 1.2 mS) drains the charge that the column steps couple
-onto the line. The OTA, the replica and the bank are one drawn cell, sb_core, and every whole-macro
-bench simulates its extracted netlist.
+The DAC current flows into a diode-connected replica sink in the middle of the bank. The replica's
+gate voltage passes a low-pass filter (124 kohm of rppd and 35 pF, a 4.4 us pole), so the noise of
+the DAC, the reference and the replica, and the supply that the DAC's drains couple onto the replica,
+do not reach the gate line. At start-up a buffer precharges the filter and a timed switch bypasses
+it, so the filter does not slow the start. A two-stage Miller OTA in unity gain copies the filtered
+voltage onto the gate line of the 16 sinks (about 23 pF). Its NMOS input pair folds into PMOS
+sources and an NMOS mirror, and its output driver is an NMOS, so above the loop bandwidth the Miller
+capacitor holds the line to vss and not to vdd. Whatever moves the line moves every column at once,
+which the image shows as row noise, so the supply and the line's noise have rows of their own. The
+filter, the OTA, the replica and the bank are one drawn cell, sb_core, and every whole-macro bench
+simulates its extracted netlist.
 
 A tester reads the bank mean at codes 16 and 48, picks the range setting whose window holds the part,
 trims the code by interpolation and verifies it. The method is in "Measurements" (doc/), section "Trim".
@@ -80,6 +86,7 @@ column voltage and the temperature, with its parameters taken from block benches
 | sb_dac | cells/sb_dac.spice, typed out by cells/gen_sb_dac.py, drawn by layout/sb_dac.py | vdd vss pbias t0 t1 t2 t3 t4 t5 iout drive line |
 | sb_core | cells/sb_core.spice, drawn by layout/sb_core.py | vdd vss nbias rep out vg col0 .. col15 |
 | sb_ota | cells/sb_ota.spice, inside sb_core | vdd vss nbias inp inn out |
+| sb_filter | cells/sb_filter.spice, inside sb_core | vdd vss nbias rep flt |
 | sb_bank | cells/sb_bank.spice, inside sb_core | col0 .. col15 rep vg vss |
 | sb_sink | cells/sb_sink.spice, inside sb_bank | d g s |
 | screenbias | cells/screenbias.spice, with estimated wire loads on pbias and nbias | vdd vss col0 .. col15 t0 .. t5 r0 r1 r2 |
