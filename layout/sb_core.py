@@ -1,4 +1,4 @@
-# sb_core layout: OTA, replica and sink bank from the kit's PCells, written to build/gds/sb_core.gds
+# sb_core layout: OTA, replica filter, replica and sink bank from the kit's PCells, to build/gds/sb_core.gds
 
 import os
 
@@ -171,7 +171,7 @@ for slot, role in enumerate(SLOTS):
         rect("Metal2", column - 0.15, 21.7, column + 0.15, ROW_TOP)
         pin("Metal2", role, column, ROW_TOP - 0.25, height=0.5)
     elif role == "replica":
-        # the riser runs on to the drain, and down to the OTA as rep
+        # the riser runs on to the drain, and down to the filter as rep
         rect("Metal2", column - 0.15, -1.1, column + 0.15, 21.9)
     else:
         # dummy: drain, gates and source on vss
@@ -200,7 +200,7 @@ rect("Metal1", 176.0, TRUNK[1], 177.0, 0.0)
 pin("Metal1", "vss", 176.5, -8.0)
 
 # input pair, common centroid: four 40/4 instances of each side, ABBA over BAAB, so both
-# sides share one centroid in x and y. A is M1 (gate vg, drain f1) and B is M2 (gate rep,
+# sides share one centroid in x and y. A is M1 (gate vg, drain f1) and B is M2 (gate flt,
 # drain f2). The lower row is the upper one turned by 180 degrees, with A and B swapped, so
 # both sides have the same buses, stubs and contacts.
 PAIR_PITCH = 19.0
@@ -208,7 +208,7 @@ PAIR_X = REP_X - (3 * PAIR_PITCH + 17.82) / 2
 PAIR_END = PAIR_X + 3 * PAIR_PITCH + 17.82
 PAIR_ROWS = [(-15.0, "ABBA", {"f1": -7.5, "f2": -10.0, "tail": -12.5}),
              (-29.0, "BAAB", {"tail": -21.5, "f1": -24.0, "f2": -26.5})]
-VG_LINE, REP_LINE = -16.25, -17.75
+VG_LINE, INP_LINE = -16.25, -17.75
 TAIL_X, F1_X, F2_X = PAIR_X - 1.0, PAIR_END + 1.0, PAIR_END + 2.5
 gates = {"A": [], "B": []}
 for row, (y, order, buses) in enumerate(PAIR_ROWS):
@@ -220,26 +220,25 @@ for row, (y, order, buses) in enumerate(PAIR_ROWS):
         for index in (0, 2, 4):
             via(device.stripe(index), buses["tail"], "Metal1", "Metal2")
 
-        # gates meet in the channel between the rows, A on the vg line and B on the rep line
+        # gates meet in the channel between the rows, A on the vg line and B on the flt line
         contact_x = device.stripe(1) if row == 0 else device.stripe(3)
         contact_y = device.strap("bottom") if row == 0 else device.strap("top")
-        line = VG_LINE if side == "A" else REP_LINE
+        line = VG_LINE if side == "A" else INP_LINE
         gate_contact(contact_x, contact_y)
         vwire("Metal2", contact_x, contact_y, line)
         via(contact_x, line, "Metal2", "Metal3")
         gates[side].append(contact_x)
     hwire("Metal2", TAIL_X, PAIR_END - 0.15, buses["tail"], 0.4)
-for side, line in (("A", VG_LINE), ("B", REP_LINE)):
+for side, line in (("A", VG_LINE), ("B", INP_LINE)):
     hwire("Metal3", min(gates[side]), max(gates[side]), line)
 
-# vg and rep from the replica slot; rep drops to Metal4 to cross the vg line
+# vg from the gate line; rep leaves for the filter on Metal2, and flt comes back on Metal4 and
+# drops onto the B line, crossing the vg line
 rect("Metal3", VG_X - 0.25, GATE_LINE[1], VG_X + 0.25, VG_LINE)
-via(REP_X, -1.0, "Metal2", "Metal3")
-vwire("Metal3", REP_X, -1.0, -2.6, 0.5)
-via(REP_X, -2.6, "Metal3", "Metal4")
-vwire("Metal4", REP_X, -2.6, REP_LINE, 0.5)
-via(REP_X, REP_LINE, "Metal3", "Metal4")
-pin("Metal3", "rep", REP_X, -1.8)
+REP_Y = -1.0
+FLT_Y = -2.6
+vwire("Metal4", REP_X, FLT_Y, INP_LINE, 0.5)
+via(REP_X, INP_LINE, "Metal3", "Metal4")
 pin("Metal3", "vg", VG_X, -2.0)
 
 # pair drains run on to the folding devices; the rows meet on Metal3 past the pair's end
@@ -522,6 +521,335 @@ via(452.0, -40.0, "Metal1", "Metal4", 2, 2)
 vwire("Metal4", 452.0, -40.0, -167.8, 0.6)
 via(452.0, -167.8, "Metal4", "Metal5", 2, 2)
 rect("Metal5", 451.0, -168.3, 453.0, -165.0)
+
+# replica filter
+class Channel:
+    """Metal3 tracks, one or more nets each, reached from the devices by Metal2 stubs."""
+
+    def __init__(self, tracks):
+        self.tracks = tracks
+        self.ends = {}
+
+    def stub(self, net, x, y):
+        vwire("Metal2", x, y, self.tracks[net])
+        via(x, self.tracks[net], "Metal2", "Metal3")
+        self.reach(net, x)
+
+    def reach(self, net, x):
+        self.ends.setdefault(net, []).append(x)
+
+    def draw(self):
+        for net, ends in self.ends.items():
+            hwire("Metal3", min(ends), max(ends), self.tracks[net])
+
+
+def cap_tab(x, y, cap_top, bottom="Metal3"):
+    """A MIM's top plate brought down to a lower metal beside it."""
+    place(pcell("via_stack", b_layer=bottom, t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1), x, y)
+    rect("TopMetal1", x - 0.82, cap_top - 1.0, x + 0.82, y + 0.82)
+
+
+# filter capacitor: each 108 x 108 um half is three 36 x 108 um MIMs, because one MIM may not
+# exceed 5625 um2 (MIM.g). The bottom plates (vss) touch, and one TopMetal1 sheet is flt. The
+# MIMs sit at their least space, so that the sheet keeps 8 um from Cc's top plate (cz).
+FLT_CAP_X, FLT_CAP_TOP = 22.4, CAP_TOP
+for k in range(6):
+    place(pcell("cmim", w="36u", l="108u"), FLT_CAP_X + 36.6 * k, FLT_CAP_TOP - 108.0)
+FLT_CAP_RIGHT = FLT_CAP_X + 36.6 * 5 + 36.0
+rect("Metal5", FLT_CAP_X - 0.6, FLT_CAP_TOP - 108.6, FLT_CAP_RIGHT + 0.6, FLT_CAP_TOP + 0.6)
+rect("TopMetal1", FLT_CAP_X - 0.015, FLT_CAP_TOP - 108.06, FLT_CAP_RIGHT + 0.015, FLT_CAP_TOP + 0.06)
+
+# flt spine past the vss link, then on to the B line
+SPINE_X = 180.5
+rect("TopMetal1", SPINE_X - 1.0, FLT_CAP_TOP - 1.0, SPINE_X + 1.0, FLT_Y + 0.82)
+place(pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1),
+      SPINE_X, FLT_Y)
+hwire("Metal4", SPINE_X, REP_X, FLT_Y, 0.5)
+
+# resistors, rep at the top right and flt at the bottom right
+RES_RIGHT = 164.0
+RES_CONTACT = RES_RIGHT + 0.28
+stripes = [-3.0, -5.5, -8.0, -10.5]
+for y in stripes:
+    place(pcell("rppd", w="1u", l="120u", b=0), RES_RIGHT, y - 0.5, rotation=1)
+for upper, lower in ((stripes[0], stripes[1]), (stripes[2], stripes[3])):
+    vwire("Metal1", RES_RIGHT - 120.28, upper, lower)
+vwire("Metal1", RES_CONTACT, stripes[1], stripes[2])
+vwire("Metal1", RES_CONTACT, stripes[0], REP_Y)
+via(RES_CONTACT, REP_Y, "Metal1", "Metal2")
+drop(RES_CONTACT, stripes[3])
+FLT_TRACK = stripes[3]
+hwire("Metal3", RES_CONTACT, SPINE_X, FLT_TRACK)
+place(pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1),
+      SPINE_X, FLT_TRACK)
+
+# switches: rep and flt upwards, gates, gin and bo down to the channel
+xi = Mos("nmos", 1, 0.5, 1, 163.0, -13.0)
+xsw = Mos("nmos", 2, 0.25, 1, 166.0, -14.0)
+xo = Mos("nmos", 4, 0.5, 1, 169.0, -16.0)
+REP_BAR = -11.6
+for device in (xi, xsw):
+    device.extend(0, REP_BAR)
+hwire("Metal1", xi.stripe(0), xsw.stripe(0), REP_BAR)
+via(xi.stripe(0), REP_BAR, "Metal1", "Metal2")
+vwire("Metal2", xi.stripe(0), REP_BAR, REP_Y)
+hwire("Metal2", xi.stripe(0), REP_X, REP_Y)
+pin("Metal2", "rep", 200.0, REP_Y)
+for device in (xsw, xo):
+    device.extend(1, FLT_TRACK)
+    drop(device.stripe(1), FLT_TRACK)
+switch_gates = {}
+for device, net in ((xi, "pre_a"), (xsw, "byp"), (xo, "pre_b")):
+    contact_x = device.x - 0.5
+    gate_y = device.strap("bottom", left=contact_x - 0.3)
+    gate_contact(contact_x, gate_y)
+    switch_gates[net] = (contact_x, gate_y)
+GIN_Y = -13.7
+xi.extend(1, GIN_Y - 0.1)
+via(xi.stripe(1), GIN_Y, "Metal1", "Metal2")
+BO_BAR = -17.5
+xo.extend(0, BO_BAR)
+via(xo.stripe(0), BO_BAR, "Metal1", "Metal2")
+
+# buffer loads: xl1 to xl3 and xl4 to xl6 in two like columns, stacked as in a sink slot
+LOAD_X = (34.0, 98.2)
+LOAD_TIE = -40.3
+load_risers = []
+for column, top_net in zip(LOAD_X, ("ld", "bo")):
+    upper = Mos("nmos", 48, 2, 6, column + 48.0, -26.8)
+    middle = Mos("nmos", 24, 10, 6, column, -32.6)
+    lower = Mos("nmos", 24, 10, 6, column, -38.4)
+    riser = column + 63.2
+    straps = [device.strap("top", right=riser + 0.3) for device in (lower, middle, upper)]
+    for y in straps:
+        gate_contact(riser, y)
+    for index in (0, 2, 4, 6):
+        lower.extend(index, LOAD_TIE + 0.3)
+        middle.extend(index, -33.4)
+        upper.extend(index, -27.6)
+    for index in (1, 3, 5):
+        lower.extend(index, -33.1)
+        middle.extend(index, -27.3)
+        upper.extend(index, BO_BAR + 0.15)
+    rect("Metal1", column + 0.07, -33.4, column + 62.51, -33.1)
+    rect("Metal1", column + 10.45, -27.6, column + 62.51, -27.3)
+    if top_net == "ld":
+        hwire("Metal1", upper.stripe(1), riser, BO_BAR)
+        via(riser, BO_BAR, "Metal1", "Metal2")
+        vwire("Metal2", riser, BO_BAR, straps[0])
+    else:
+        hwire("Metal1", upper.stripe(1), xo.stripe(0), BO_BAR)
+        vwire("Metal2", riser, straps[2], straps[0])
+    load_risers.append(riser)
+# ties under and over the loads, because xl1's top is 20 um from the bank rail's ties (LU.b)
+for tie_y in (LOAD_TIE, -16.6):
+    place(pcell("ptap1", w=f"{LOAD_X[1] + 62.58 - LOAD_X[0]:.2f}u", l="0.6u"), LOAD_X[0], tie_y)
+hwire("Metal1", 0.8, LOAD_X[0] + 1.0, -16.3)
+VSS_BAR = (-40.6, -38.65)
+rect("Metal1", 0.3, VSS_BAR[0], 175.3, VSS_BAR[1])
+
+# nbias runs between two vss lines over the loads' vss bar, because on a track beside pre it
+# picked up 25 fF, and the end of the precharge kicked the gate line by 2% through the OTA's bias
+NBIAS_Y = -39.6
+bias = Channel({"nbias": NBIAS_Y})
+for y in (NBIAS_Y + 0.8, NBIAS_Y - 0.8):
+    hwire("Metal3", 0.3, 183.3, y)
+    for x in (20.0, 170.0):
+        drop(x, y)
+
+# channel between the loads and the buffer
+strip = Channel({"vdd": -41.2, "pre": -42.0, "byp": -42.8, "pre2": -43.6, "preb": -44.4, "gin": -44.4,
+                 "ld": -45.2, "bo": -46.0, "pg": -46.0})
+for net, (x, y) in switch_gates.items():
+    strip.stub(net[:3] if net.startswith("pre") else net, x, y)
+strip.stub("gin", xi.stripe(1), GIN_Y)
+strip.stub("bo", xo.stripe(0), BO_BAR)
+for riser in load_risers:
+    strip.stub("ld", riser, straps[0])
+
+# buffer well
+BUF_TOP = -49.6
+WELL = (99.5, 174.6)
+VDD_RAIL = -47.7
+rect("NWell", WELL[0], -60.74, WELL[1], -46.96)
+rect("Metal1", WELL[0] + 0.2, VDD_RAIL - 0.47, WELL[1] - 0.2, VDD_RAIL + 0.47)
+for tie_x in range(100, 172, 12):
+    place(pcell("ntap1", w="4u", l="1u"), tie_x, VDD_RAIL - 0.5)
+via(WELL[0] + 0.4, VDD_RAIL, "Metal1", "Metal2")
+strip.stub("vdd", WELL[0] + 0.4, VDD_RAIL)
+TAIL_BUS, DRAIN_BUS = BUF_TOP - 7.5, BUF_TOP - 2.5
+
+
+def top_gate(device):
+    contact_x = device.x + device.fingers * (device.length + 0.38) + 0.85
+    y = device.strap("top", right=contact_x + 0.3)
+    gate_contact(contact_x, y)
+    return contact_x, y
+
+
+xt2 = Mos("pmos", 4, 2, 1, 101.0, BUF_TOP - 4)
+xt5 = Mos("pmos", 1, 0.5, 1, 105.3, BUF_TOP - 1)
+xt1 = Mos("pmos", 24, 2, 6, 108.0, BUF_TOP - 4)
+xb1 = Mos("pmos", 80, 2, 8, 124.5, BUF_TOP - 10)
+xb2 = Mos("pmos", 80, 2, 8, 145.5, BUF_TOP - 10)
+xgu = Mos("pmos", 1, 0.5, 1, 170.2, BUF_TOP - 1)
+xpu = Mos("pmos", 1, 0.5, 1, 172.6, BUF_TOP - 1)
+for device in (xt2, xt5, xgu, xpu):
+    device.extend(0, VDD_RAIL)
+    via(device.stripe(1), BUF_TOP - 0.5, "Metal1", "Metal2")
+for device, drain, gate in ((xt2, "pg", "pg"), (xt5, "pg", "pre2"), (xgu, "gin", "pre2"), (xpu, "bo", "pre2")):
+    strip.stub(drain, device.stripe(1), BUF_TOP - 0.5)
+    strip.stub(gate, *top_gate(device))
+for index in (0, 2, 4, 6):
+    xt1.extend(index, VDD_RAIL)
+for index in (1, 3, 5):
+    xt1.extend(index, TAIL_BUS - 0.15)
+    via(xt1.stripe(index), TAIL_BUS, "Metal1", "Metal2")
+strip.stub("pg", *top_gate(xt1))
+for device, drain, gate in ((xb1, "ld", "gin"), (xb2, "bo", "bo")):
+    for index in (0, 2, 4, 6, 8):
+        via(device.stripe(index), TAIL_BUS, "Metal1", "Metal2")
+    for index in (1, 3, 5, 7):
+        via(device.stripe(index), DRAIN_BUS, "Metal1", "Metal2")
+    hwire("Metal2", device.stripe(1), device.stripe(7), DRAIN_BUS, 0.4)
+    strip.stub(drain, device.stripe(1), DRAIN_BUS)
+    strip.stub(gate, *top_gate(device))
+hwire("Metal2", xt1.stripe(1), xb2.stripe(8), TAIL_BUS, 0.4)
+
+# tail enable and load discharge
+MISC_VSS = -58.8
+xt6 = Mos("nmos", 4, 0.5, 1, 80.0, BUF_TOP - 4)
+xt4 = Mos("nmos", 8, 2, 2, 84.0, BUF_TOP - 4)
+xt3 = Mos("nmos", 4, 0.5, 1, 91.0, BUF_TOP - 4)
+for device, index in ((xt6, 0), (xt4, 0), (xt4, 2)):
+    device.extend(index, MISC_VSS)
+hwire("Metal1", 0.3, xt4.stripe(2), MISC_VSS)
+for device, channel, net in ((xt6, strip, "preb"), (xt4, bias, "nbias"), (xt3, strip, "pre2")):
+    channel.stub(net, *top_gate(device))
+for device, index, net in ((xt6, 1, "ld"), (xt3, 1, "pg")):
+    via(device.stripe(index), BUF_TOP - 2.0, "Metal1", "Metal2")
+    strip.stub(net, device.stripe(index), BUF_TOP - 2.0)
+for device, index in ((xt4, 1), (xt3, 0)):
+    via(device.stripe(index), BUF_TOP - 2.0, "Metal1", "Metal2")
+hwire("Metal2", xt4.stripe(1), xt3.stripe(0), BUF_TOP - 2.0)
+
+# nbias and vdd from the OTA
+ENTRY_X = 184.0
+hwire("Metal2", ENTRY_X, m5.stripe(1), nbias_y)
+bias.stub("nbias", ENTRY_X, nbias_y)
+VDD_ENTRY = (266.6, -44.0)
+rect("Metal1", VDD_ENTRY[0] - 0.3, -33.2, 268.6, -32.2)
+vwire("Metal1", VDD_ENTRY[0], -32.7, -36.0, 0.6)
+via(VDD_ENTRY[0], -36.0, "Metal1", "Metal2")
+vwire("Metal2", VDD_ENTRY[0], -36.0, VDD_ENTRY[1])
+hwire("Metal2", ENTRY_X + 1.0, VDD_ENTRY[0], VDD_ENTRY[1])
+via(ENTRY_X + 1.0, VDD_ENTRY[1], "Metal2", "Metal3")
+vwire("Metal3", ENTRY_X + 1.0, VDD_ENTRY[1], strip.tracks["vdd"])
+strip.reach("vdd", ENTRY_X + 1.0)
+
+# timer logic under the filter capacitor. The NMOS row's vss rail is tied to the capacitor's
+# bottom plate, and the PMOS row and its vdd rail are kept to the lower edge, away from flt.
+LOGIC_TRACKS = {"nbias": -179.2, "vss": -180.0, "hold2": -180.8, "pre": -181.6, "preb": -182.4, "hold1": -183.2,
+                "pre2": -184.0, "slow": -184.8, "byp": -185.6, "en": -186.4, "enb": -187.2, "dsrc": -188.0,
+                "hsrc": -188.8, "nb": -189.6, "nser": -190.4, "bsrc": -191.2}
+logic = Channel(LOGIC_TRACKS)
+N_TOP, P_TOP = -175.4, -192.6
+LOGIC_VSS, LOGIC_VDD = -174.0, -196.0
+GATES = [("nmos", 1, 8, "hold1", "nbias", "vss"), ("nmos", 2, 0.5, "slow", "hold1", "vss"),
+         ("pmos", 0.5, 8, "slow", "vss", "vdd"), ("pmos", 2, 0.5, "pre", "slow", "vdd"),
+         ("nmos", 1, 0.5, "pre", "slow", "vss"), ("pmos", 2, 0.5, "preb", "pre", "vdd"),
+         ("nmos", 1, 0.5, "preb", "pre", "vss"), ("pmos", 2, 0.5, "pre2", "preb", "vdd"),
+         ("nmos", 1, 0.5, "pre2", "preb", "vss"), ("pmos", 1, 0.5, "enb", "preb", "vdd"),
+         ("nmos", 1, 0.5, "enb", "preb", "dsrc"), ("nmos", 1, 8, "dsrc", "nbias", "vss"),
+         ("pmos", 1, 0.5, "en", "enb", "vdd"), ("nmos", 1, 0.5, "en", "enb", "vss"),
+         ("nmos", 1, 8, "hsrc", "nbias", "vss"), ("nmos", 1, 0.5, "hold2", "en", "hsrc"),
+         ("pmos", 1, 0.5, "nb", "en", "vdd"), ("pmos", 1, 0.5, "nb", "hold2", "vdd"),
+         ("nmos", 1, 0.5, "nb", "en", "nser"), ("nmos", 1, 1, "nser", "hold2", "vss"),
+         ("pmos", 0.5, 2, "byp", "nb", "vdd"), ("nmos", 1, 0.5, "byp", "nb", "bsrc"),
+         ("nmos", 1, 8, "bsrc", "nbias", "vss")]
+x = 12.0
+for kind, width, length, drain, gate, source in GATES:
+    row_top = N_TOP if kind == "nmos" else P_TOP
+    device = Mos(kind, width, length, 1, x, row_top - width)
+    contact_x = x + length + 1.23
+    gate_y = device.strap("bottom" if kind == "nmos" else "top", right=contact_x + 0.3)
+    gate_contact(contact_x, gate_y)
+    logic.stub(gate, contact_x, gate_y)
+    middle = row_top - width / 2
+    via(device.stripe(1), middle, "Metal1", "Metal2")
+    logic.stub(drain, device.stripe(1), middle)
+    if source in ("vdd", "vss"):
+        device.extend(0, LOGIC_VSS if kind == "nmos" else LOGIC_VDD)
+    else:
+        via(device.stripe(0), middle, "Metal1", "Metal2")
+        logic.stub(source, device.stripe(0), middle)
+    x = contact_x + 0.9
+LOGIC_END = x
+place(pcell("ptap1", w=f"{LOGIC_END - 12.0:.2f}u", l="0.6u"), 12.0, LOGIC_VSS - 0.3)
+rect("Metal1", 0.3, LOGIC_VSS - 0.3, LOGIC_END, LOGIC_VSS + 0.3)
+for tie_x in (30.0, 70.0, 110.0):
+    via(tie_x, LOGIC_VSS, "Metal1", "Metal5", 2, 2)
+    rect("Metal5", tie_x - 0.5, LOGIC_VSS, tie_x + 0.5, FLT_CAP_TOP - 108.0)
+via(10.5, LOGIC_VSS, "Metal1", "Metal2")
+logic.stub("vss", 10.5, LOGIC_VSS)
+rect("NWell", 10.0, LOGIC_VDD - 0.74, LOGIC_END, P_TOP + 0.6)
+for tie_x in range(11, int(LOGIC_END) - 4, 12):
+    place(pcell("ntap1", w="4u", l="1u"), tie_x, LOGIC_VDD - 0.5)
+TIMER_X = 162.4
+rect("Metal1", 2.2, LOGIC_VDD - 0.47, TIMER_X - 1.1, LOGIC_VDD + 0.47)
+
+# timer capacitors, xct2 and xct1 on a vdd plate and xcg and xcd on a vss plate
+TIMER_BOTTOM = -204.6
+# 1.6 um apart, for the TopMetal1 space (TM1.b), and 15 um clear of Cc's top plate
+timers = [("hold2", 22, TIMER_X), ("hold1", 19, TIMER_X + 23.6), ("byp", 17, TIMER_X + 44.8), ("enb", 6, TIMER_X + 63.4)]
+plates = {net: TIMER_BOTTOM + size + 0.6 for net, size, _ in timers}
+for net, size, left in timers:
+    place(pcell("cmim", w=f"{size}u", l=f"{size}u"), left, TIMER_BOTTOM)
+    plate = TIMER_BOTTOM + size
+    centre = left + size / 2
+    if net == "enb":
+        vwire("Metal2", centre, LOGIC_TRACKS[net], plate + 2.0)
+        via(centre, LOGIC_TRACKS[net], "Metal2", "Metal3")
+        logic.reach(net, centre)
+        cap_tab(centre, plate + 2.0, plate, bottom="Metal2")
+    else:
+        logic.reach(net, centre)
+        cap_tab(centre, LOGIC_TRACKS[net], plate)
+rect("Metal5", TIMER_X + 22.0, TIMER_BOTTOM - 0.6, TIMER_X + 23.6, plates["hold1"])
+rect("Metal5", TIMER_X + 61.8, TIMER_BOTTOM - 0.6, TIMER_X + 63.4, plates["enb"])
+via(TIMER_X - 1.6, LOGIC_VDD, "Metal1", "Metal5", 2, 2)
+rect("Metal5", TIMER_X - 2.1, LOGIC_VDD - 0.5, TIMER_X - 0.4, LOGIC_VDD + 0.5)
+rect("Metal5", TIMER_X + 59.6, plates["byp"], TIMER_X + 61.6, FLT_CAP_TOP - 108.6)
+
+# left edge: vss from the bank rail with nbias over it, a vss line, and the nets between the
+# two channels
+rect("Metal1", 0.3, LOGIC_VSS, 1.3, 0.0)
+vwire("Metal2", 0.8, NBIAS_Y, LOGIC_TRACKS["nbias"])
+for channel in (bias, logic):
+    via(0.8, channel.tracks["nbias"], "Metal2", "Metal3")
+    channel.reach("nbias", 0.8)
+vwire("Metal2", 2.0, NBIAS_Y - 0.8, LOGIC_TRACKS["vss"])
+via(2.0, NBIAS_Y - 0.8, "Metal2", "Metal3")
+via(2.0, LOGIC_TRACKS["vss"], "Metal2", "Metal3")
+logic.reach("vss", 2.0)
+vwire("Metal2", 3.2, strip.tracks["vdd"], LOGIC_VDD, 0.6)
+via(3.2, strip.tracks["vdd"], "Metal2", "Metal3")
+via(3.2, LOGIC_VDD, "Metal1", "Metal2")
+strip.reach("vdd", 3.2)
+for k, net in enumerate(("pre", "byp", "pre2", "preb")):
+    column = 4.4 + k
+    vwire("Metal2", column, strip.tracks[net], LOGIC_TRACKS[net])
+    for channel in (strip, logic):
+        via(column, channel.tracks[net], "Metal2", "Metal3")
+        channel.reach(net, column)
+
+# the filter capacitor's bottom plate to vss
+hwire("Metal1", 0.8, 20.5, -100.0, 0.6)
+via(20.5, -100.0, "Metal1", "Metal5", 2, 2)
+rect("Metal5", 20.0, -100.5, FLT_CAP_X, -99.5)
+
+for channel in (bias, strip, logic):
+    channel.draw()
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/sb_core.gds")
