@@ -1,11 +1,12 @@
 Drawn core
 ==========
 
-sb_core holds the OTA, the replica and the sink bank in one cell. ``layout/sb_core.py`` places the
-kit's PCells (SG13_dev: nmos, pmos, rppd, rhigh, cmim, ptap1, ntap1, via_stack) and draws the wires
-between them as plain rectangles. ``make layout`` runs it in KLayout and writes
-``build/gds/sb_core.gds``, and ``make picture`` redraws ``doc/sb_core.png`` from that file. The cell
-is 456 x 228.4 um (104,150 um2).
+sb_core holds the OTA, the replica filter, the replica and the sink bank in one cell.
+``layout/sb_core.py`` places the kit's PCells (SG13_dev: nmos, pmos, rppd, rhigh, cmim, ptap1,
+ntap1, via_stack) and draws the wires between them as plain rectangles. ``make layout`` runs it in
+KLayout and writes ``build/gds/sb_core.gds``, and ``make picture`` redraws ``doc/sb_core.png`` from
+that file. The cell is 456 x 228.4 um (104,150 um2), and the filter fits in the area that was left
+for it at the lower left.
 
 .. image:: sb_core.png
 
@@ -18,14 +19,14 @@ of M1 is the stripe closest to the upper edge. Each column leaves on a short Met
 to its pin, and no other wire runs beside or across it. The three gates meet on a Metal2 riser on the
 slot's centre line, and the riser drops a via onto the gate line, which runs on Metal3 across
 sink0 to sink15 and nowhere near a column wire. The dummies have drain, gates and source on vss.
-The replica's riser runs on to its own drain and then down to the OTA as rep.
+The replica's riser runs on to its own drain and then down to the filter as rep.
 
-The OTA is drawn below the row, with its input pair directly under the replica's slot, so rep and
-vg reach the pair on short verticals. Each side of the pair is four 40/4 um instances in two rows,
-ABBA over BAAB (A is M1 with its gate on vg, B is M2 with its gate on rep), so both sides share one
+The OTA is drawn below the row, with its input pair directly under the replica's slot, so vg and
+flt reach the pair on short verticals. Each side of the pair is four 40/4 um instances in two rows,
+ABBA over BAAB (A is M1 with its gate on vg, B is M2 with its gate on flt), so both sides share one
 centroid in x and in y. The lower row is the upper one turned by 180 degrees with the sides swapped,
 which gives M1 and M2 the same drain buses, gate stubs and contacts. The gates meet on two Metal3
-lines in the channel between the rows, and rep drops to Metal4 where it crosses the vg line. The
+lines in the channel between the rows, and flt drops to Metal4 where it crosses the vg line. The
 drains run on Metal2 buses straight on to the folding devices, and the tail M5 sits below the pair.
 
 One NWell to the right of the pair holds the folding sources M3 and M4 (two 16/8 um halves each, in
@@ -40,23 +41,69 @@ may not exceed 5625 um2 (MIM.g). Their bottom plates (out) touch and one TopMeta
 top plates (cz), and LVS merges the four into the schematic's 141 x 141 um capacitor. Cf (58 x 58 um)
 and Cbyp (41 x 41 um) are single MIMs beside it.
 
-The lower left, from x = 0 to 248 um and y = -63 to -205 um (248 x 142 um), is left free for the
-replica filter, which will go between rep and the OTA's inp. The strip above it, left of the pair,
-is free as well. Until the filter is drawn, rep runs straight to the B gates of the pair, as in
-``cells/sb_core.spice``.
+The replica filter, sb_filter, takes the strip left of the pair and the lower left, under the
+left half of the row. It is described in the next section.
 
 The OTA's trunk meets the row's rail only through the Metal1 link in col6's slot, so the OTA's own
-current does not flow in the bank rail. Every N+ area lies within 20 um of a substrate tie (LU.b).
-The sink slot needs a second tie beside M1 for this, because M1's far edge is 22 um from the rail. The
-cascodes get a row of well ties along the lower edge of the NWell, because they lie more than 20 um
-from the vdd rail's ties (LU.a).
+current does not flow in the bank rail. The filter's vss joins the rail at its left end, over the
+left dummy, and not the trunk, so the link stays the only path between the two. Every N+ area lies
+within 20 um of a substrate tie (LU.b). The sink slot needs a second tie beside M1 for this, because
+M1's far edge is 22 um from the rail, and the filter's loads get a row of ties above and below
+them, because the top of xl1 lies 20 um from the rail's ties. The cascodes get a row of well ties
+along the lower edge of the NWell, because they lie more than 20 um from the vdd rail's ties (LU.a).
+
+Replica filter
+--------------
+
+The filter sits between rep and the B side of the pair (see "Replica filter and its start-up
+bypass" in doc/notes/). rep leaves the replica's riser just under the rail and runs left on Metal2
+to the filter's four rppd segments, which are straight 1 x 120 um stripes at a 2.5 um pitch along
+the top of the strip. rep enters the top stripe at its right end, the stripes are joined in turn
+at alternate ends, and flt leaves the bottom stripe at its right end. The three switches sit under
+those ends, with rep and flt on their upper side and their gates, gin and bo on the lower side, so
+that no digital wire runs between the resistors and flt.
+
+The filter capacitor is six 36 x 108 um MIMs in the lower left, three for each 108 x 108 um half of
+the schematic, because one MIM may not exceed 5625 um2 (MIM.g). They stand at the least MIM space of
+0.6 um, their bottom plates touch on vss as in the schematic, and one TopMetal1 sheet over the top
+plates is flt. LVS merges the six into the schematic's two. flt rises from the sheet on a 2 um
+TopMetal1 spine just right of the vss link, which picks up the resistors' end and the switches on a
+short Metal3 line. At the top of the pair a Metal4 line takes flt to the replica's centre line,
+where it drops onto the pair's B line across the vg line. The B line keeps the wiring it had when
+rep drove it, so both sides of the pair are still wired alike. On its way flt lies over vss, the
+link and the trunk, and it crosses the OTA's vdd and nbias feeds once each, far below it on Metal3.
+The sheet keeps 8 um from Cc's top plate.
+
+Under the switches stand the buffer's replica-sink loads, xl1 to xl3 and xl4 to xl6, in two like
+columns side by side and the same way round. Each column is stacked like a sink slot, with xl3
+(xl6) on a vss bar, xl2 (xl5) above it and xl1 (xl4) on top at the right end, and each has its
+gates on a Metal2 riser at its right edge. A channel of Metal3 tracks runs under the columns, and
+below it one NWell holds the buffer's PMOS: the tail source xt1 with its diode xt2, the pair xb1
+and xb2 side by side, and the pull-ups xt5, xgu and xpu. The tail enable xt3, its current source
+xt4 and the loads' discharge xt6 stand left of the well.
+
+The timers' logic is drawn under the filter capacitor, as one NMOS row on a vss rail, sixteen
+Metal3 tracks and one PMOS row on a vdd rail along the cell's lower edge. The vss rail is tied to
+the capacitor's bottom plate, and no vdd wire runs along the flt sheet. The timer MIMs stand right
+of the logic, xct2 and xct1 on one vdd plate and xcg and xcd on one vss plate, 15 um clear of Cc.
+pre, pre2, preb and byp reach the strip on Metal2 lines down the cell's left edge, beside the vdd
+line.
+
+nbias comes from M5's gate bus. It runs on a Metal3 line between two vss lines over the loads' vss
+bar, down the left edge on Metal2 over the vss line, and in the logic on a track beside a vss
+track. A first drawing had it on an ordinary channel track beside pre, where the extracted core
+coupled 25 fF from pre and 25 fF from vdd onto it. The end of the precharge then moved every sink
+by 2.3% through the OTA's bias, and the startup run at tt (below) gave 2.34 us instead of 1.76 us.
+The shielded line couples 0.4 fF to pre and 2.5 fF to vdd (2.2 fF before the filter was drawn),
+and the step at the end of the precharge is 0.38%.
 
 Long resistors are drawn as the PCells' own serpentines, with an odd number of bends so both
 contacts are at one end. LVS and the kit's model both take the PCell's stripe length l, its bends b
 and the stripe spacing ps, so the schematic gives those three, with l chosen so that the total
 length (b + 1) l + (2 w / 1.85 + ps) b of the model comes nearest to the designed one. The stripe
 spacing is 0.7 um for both kinds, because at 0.4 um the pSD and EXTBlock around the contacts leave
-notches under 0.31 um (pSD.b and EXTB.b).
+notches under 0.31 um (pSD.b and EXTB.b). The filter's four rppd segments fit straight, so they are
+drawn as the schematic gives them (1 x 120 um, no bend).
 
 .. list-table::
    :header-rows: 1
@@ -209,8 +256,8 @@ Every port is labelled on metal in the top cell.
      - Metal2
      - upper edge of the row, one per slot
    * - rep
-     - Metal3
-     - the short vertical under the replica's slot, before rep drops to Metal4
+     - Metal2
+     - the line from the replica's slot to the filter, just under the rail
    * - vg
      - Metal3
      - the vertical from the gate line down to the pair's vg line
@@ -234,54 +281,71 @@ between them on the extracted core.
 Results
 -------
 
-``signoff run -j 2 signoff/sb_core.toml`` gives zero DRC errors, an LVS match (83 devices after
+``signoff run -j 2 signoff/sb_core.toml`` gives zero DRC errors, an LVS match (135 devices after
 merging, 22 ports), the row core_rout and SIGNOFF PASS, and the planted fault column_pin_short is
 still caught by LVS. ``make rules`` finds no LU.b or wide-line spacing violation. The figures below
-are from runs of commit b5afe23, all with the core extracted: corerout from that sign-off run (the
-core alone), and loop and bank from ``signoff sim signoff/screenbias.toml loop --corner C`` and
-``signoff sim signoff/screenbias.toml bank --corner C`` (the whole macro, trimmed to 5.0 uA, with
-sb_dac extracted and sb_ref on its schematic).
+are from runs of commit 4c093dc, all with the core extracted: corerout from that sign-off run (the
+core alone), and the others from ``signoff sim signoff/screenbias.toml BENCH --corner C`` (the whole
+macro, trimmed to 5.0 uA, with sb_dac extracted and sb_ref on its schematic). The startup runs add
+``--at ramp=1e-6`` and give the nominal run and ten mismatch samples.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - tt
-     - ss_1v08_m20c
-     - ff_1v32_85c
+   * - bench and figure
+     - corner
+     - extracted core
      - limit
-   * - corerout delta_pct (%)
-     - 1.500
-     - 1.768
-     - 1.325
-     - at most 5 (core_rout)
-   * - loop pm_deg, whole macro (deg)
-     - 69.7
-     - 75.9
-     - 62.8
-     - at least 55 (phase_margin)
-   * - loop ugf_mhz, whole macro (MHz)
-     - 1.13
-     - 0.89
-     - 1.34
-     -
-   * - bank settle_ns, whole macro (ns)
-     - 106.2
-     - 108.8
-     - 108.4
-     - at most 150 (recovery)
+   * - corerout delta_pct (core alone)
+     - tt, ss_1v08_m20c, ff_1v32_85c
+     - 1.500, 1.768, 1.325 %
+     - at most 5% (core_rout)
+   * - startup settle_us
+     - tt
+     - 1.76 us (samples 1.65 to 1.90 us)
+     - at most 5 us (startup, startup_mismatch)
+   * - startup settle_us
+     - ss_1v08_m20c
+     - 2.62 us (samples 2.42 to 2.96 us)
+     - at most 5 us
+   * - startup settle_us
+     - ff_1v32_85c
+     - 1.59 us (samples 1.54 to 1.92 us)
+     - at most 5 us
+   * - linenoise line_uv
+     - tt, ff_1v32_85c
+     - 31.66, 37.33 uV
+     - at most 50 uV (line_noise)
+   * - supply psr_pct_per_v
+     - tt, ff_1v32_85c
+     - 7.05, 7.20 %/V, both peaking at 5.0 MHz
+     - at most 20 %/V (supply_rejection)
+   * - loop pm_deg and ugf_mhz
+     - ff_1v32_85c
+     - 69.6 deg at 1.45 MHz
+     - at least 55 deg (phase_margin)
+   * - bank settle_ns
+     - tt
+     - 103.3 ns
+     - at most 150 ns (recovery)
 
-The same two benches with every block on its schematic (``--schematic``, same commit) give
-62.6 deg of phase margin at ff_1v32_85c and 105.7 ns of recovery at tt. The drawn wiring costs
-about 0.5 ns of recovery and moves the margin by less than 0.3 deg.
+With every block on its schematic (``--schematic``, same commit) the same benches give 1.71 us of
+start-up (nominal run only, ``--samples 0``), 31.70 uV of line noise and 5.87 %/V of supply
+rejection at tt. The drawn core costs 0.05 us of start-up and no line noise. Its wiring raises the
+supply figure to 7.05 %/V, and we checked where that comes from on copies of the tt supply deck of
+the extracted run, edited by hand. With the DAC extracted and the core on its schematic the figure
+is 5.84 %/V, and with the core's extracted couplings removed it is 5.73 %/V, so the rise is the
+core's wiring. Removing only the couplings from flt and the filter's own nets to anything but vss
+gives 6.95 %/V, so the filter's wiring, including the B line of the pair, accounts for 0.1 %/V and
+the rest is the OTA's and the bank's wiring.
 
 Capacitance
 -----------
 
 ``signoff extract signoff/sb_core.toml`` writes ``build/extracted/sb_core.spice``, which keeps the
-net names col0 .. col15 and vg. The figures here are from that extraction of commit b5afe23. Every
-column reads the same 0.97 fF of wiring: 0.62 fF to vg (its drain stripe beside M1's poly fingers),
-0.23 fF to M1's source node and 0.12 fF to vss.
+net names col0 .. col15, vg, rep and flt. The figures here are from that extraction of commit
+4c093dc. Every column reads the same 0.97 fF of wiring: 0.62 fF to vg (its drain stripe beside M1's
+poly fingers), 0.23 fF to M1's source node and 0.12 fF to vss.
 
 The device part comes from an AC run of one schematic sink with the gate held at the replica
 voltage (the imaginary part of the drain admittance over omega, at 1 MHz). It is 21.9 fF at a
@@ -289,12 +353,20 @@ voltage (the imaginary part of the drain admittance over omega, at 1 MHz). It is
 therefore well above its 10 fF budget, and the layout adds only about 1 fF of it
 (see :doc:`notes/column_drain_capacitance`).
 
-The gate line carries 602.6 fF of extracted capacitance, against 533.7 fF with the previous OTA's
-drawing. Note that Magic counts every gate area on a net as area capacitance to the substrate (its
-poly layers include the transistor layers), so 323 fF of that figure is the channel area of the 16
-sinks and of the A side of the input pair (3712 um2 at 87 aF/um2). The other 280 fF is the edges of
-those gate fingers and the routing itself (the Metal3 line, the risers, the pair's gate stubs and
-its vg line, and the vias), of which 29 fF couples to the OTA's own nodes (10.3 fF to tail, 9.7 fF to
-f1, 5.4 fF to rep and 3.3 fF to f2). Most of the rise is the pair itself: its A side has four times
-the gate area of the previous pair (640 against 160 um2), which adds 42 fF. The vg and rep lines in
-the pair's channel are 1.2 um apart, because at 0.4 um they coupled 8.9 fF.
+The gate line carries 603.0 fF of extracted capacitance. Note that Magic counts every gate area on
+a net as area capacitance to the substrate (its poly layers include the transistor layers), so
+323 fF of that figure is the channel area of the 16 sinks and of the A side of the input pair
+(3712 um2 at 87 aF/um2). The other 280 fF is the edges of those gate fingers and the routing itself
+(the Metal3 line, the risers, the pair's gate stubs and its vg line, and the vias), of which 29 fF
+couples to the OTA's own nodes and the filter (10.3 fF to tail, 9.7 fF to f1, 4.6 fF to flt, 3.3 fF
+to f2 and 1.4 fF to rep). The pair's A side has four times the gate area of the OTA drawn before
+it (640 against 160 um2), which adds 42 fF. The vg and flt lines in the pair's channel are 1.2 um
+apart, because at 0.4 um they coupled 8.9 fF.
+
+flt carries 161.1 fF of wiring beside its 35 pF of MIMs, 130.7 fF of it to vss, of which 56 fF is
+the channel area of the pair's B side. Its couplings to the OTA mirror those of the gate line
+(10.4 fF to tail, 9.6 fF to f2 and 3.3 fF to f1), and beyond those it couples 4.6 fF to vg, 0.6 fF
+to rep, 0.6 fF to vdd and 0.4 fF to nbias. No timer node reaches 0.1 fF (pre has 0.096 fF, and byp
+0.034 fF). rep carries 40.4 fF, 33.9 fF of it to vss including the replica's own channel area of
+192 um2, 3.7 fF to the replica's inner nodes, 1.4 fF to vg and 0.6 fF to flt. nbias carries 123.7 fF,
+106.5 fF of it to vss, most of that on its shielded line.

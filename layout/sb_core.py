@@ -543,9 +543,14 @@ class Channel:
             hwire("Metal3", min(ends), max(ends), self.tracks[net])
 
 
+def top_via(x, y, bottom):
+    place(pcell("via_stack", b_layer=bottom, t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1),
+          x, y)
+
+
 def cap_tab(x, y, cap_top, bottom="Metal3"):
     """A MIM's top plate brought down to a lower metal beside it."""
-    place(pcell("via_stack", b_layer=bottom, t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1), x, y)
+    top_via(x, y, bottom)
     rect("TopMetal1", x - 0.82, cap_top - 1.0, x + 0.82, y + 0.82)
 
 
@@ -562,8 +567,7 @@ rect("TopMetal1", FLT_CAP_X - 0.015, FLT_CAP_TOP - 108.06, FLT_CAP_RIGHT + 0.015
 # flt spine past the vss link, then on to the B line
 SPINE_X = 180.5
 rect("TopMetal1", SPINE_X - 1.0, FLT_CAP_TOP - 1.0, SPINE_X + 1.0, FLT_Y + 0.82)
-place(pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1),
-      SPINE_X, FLT_Y)
+top_via(SPINE_X, FLT_Y, "Metal4")
 hwire("Metal4", SPINE_X, REP_X, FLT_Y, 0.5)
 
 # resistors, rep at the top right and flt at the bottom right
@@ -580,8 +584,7 @@ via(RES_CONTACT, REP_Y, "Metal1", "Metal2")
 drop(RES_CONTACT, stripes[3])
 FLT_TRACK = stripes[3]
 hwire("Metal3", RES_CONTACT, SPINE_X, FLT_TRACK)
-place(pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1),
-      SPINE_X, FLT_TRACK)
+top_via(SPINE_X, FLT_TRACK, "Metal3")
 
 # switches: rep and flt upwards, gates, gin and bo down to the channel
 xi = Mos("nmos", 1, 0.5, 1, 163.0, -13.0)
@@ -598,12 +601,12 @@ pin("Metal2", "rep", 200.0, REP_Y)
 for device in (xsw, xo):
     device.extend(1, FLT_TRACK)
     drop(device.stripe(1), FLT_TRACK)
-switch_gates = {}
-for device, net in ((xi, "pre_a"), (xsw, "byp"), (xo, "pre_b")):
+switch_gates = []
+for device, net in ((xi, "pre"), (xsw, "byp"), (xo, "pre")):
     contact_x = device.x - 0.5
     gate_y = device.strap("bottom", left=contact_x - 0.3)
     gate_contact(contact_x, gate_y)
-    switch_gates[net] = (contact_x, gate_y)
+    switch_gates.append((net, contact_x, gate_y))
 GIN_Y = -13.7
 xi.extend(1, GIN_Y - 0.1)
 via(xi.stripe(1), GIN_Y, "Metal1", "Metal2")
@@ -641,6 +644,7 @@ for column, top_net in zip(LOAD_X, ("ld", "bo")):
         hwire("Metal1", upper.stripe(1), xo.stripe(0), BO_BAR)
         vwire("Metal2", riser, straps[2], straps[0])
     load_risers.append(riser)
+
 # ties under and over the loads, because xl1's top is 20 um from the bank rail's ties (LU.b)
 for tie_y in (LOAD_TIE, -16.6):
     place(pcell("ptap1", w=f"{LOAD_X[1] + 62.58 - LOAD_X[0]:.2f}u", l="0.6u"), LOAD_X[0], tie_y)
@@ -660,8 +664,8 @@ for y in (NBIAS_Y + 0.8, NBIAS_Y - 0.8):
 # channel between the loads and the buffer
 strip = Channel({"vdd": -41.2, "pre": -42.0, "byp": -42.8, "pre2": -43.6, "preb": -44.4, "gin": -44.4,
                  "ld": -45.2, "bo": -46.0, "pg": -46.0})
-for net, (x, y) in switch_gates.items():
-    strip.stub(net[:3] if net.startswith("pre") else net, x, y)
+for net, x, y in switch_gates:
+    strip.stub(net, x, y)
 strip.stub("gin", xi.stripe(1), GIN_Y)
 strip.stub("bo", xo.stripe(0), BO_BAR)
 for riser in load_risers:
@@ -801,7 +805,8 @@ rect("Metal1", 2.2, LOGIC_VDD - 0.47, TIMER_X - 1.1, LOGIC_VDD + 0.47)
 # timer capacitors, xct2 and xct1 on a vdd plate and xcg and xcd on a vss plate
 TIMER_BOTTOM = -204.6
 # 1.6 um apart, for the TopMetal1 space (TM1.b), and 15 um clear of Cc's top plate
-timers = [("hold2", 22, TIMER_X), ("hold1", 19, TIMER_X + 23.6), ("byp", 17, TIMER_X + 44.8), ("enb", 6, TIMER_X + 63.4)]
+timers = [("hold2", 22, TIMER_X), ("hold1", 19, TIMER_X + 23.6), ("byp", 17, TIMER_X + 44.8),
+          ("enb", 6, TIMER_X + 63.4)]
 plates = {net: TIMER_BOTTOM + size + 0.6 for net, size, _ in timers}
 for net, size, left in timers:
     place(pcell("cmim", w=f"{size}u", l=f"{size}u"), left, TIMER_BOTTOM)

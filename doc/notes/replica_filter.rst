@@ -50,8 +50,8 @@ take 23,328 um2, and the block's MIM is 24,498 um2 in all.
 Results in normal operation
 ---------------------------
 
-Every figure in this note is from the schematic, because the drawn sb_core does not hold the
-filter yet. The noise and supply figures come from the linenoise and supply decks of
+Every figure in this note is from the schematic, and the figures of the drawn filter are in "Drawn
+core", section "Results". The noise and supply figures come from the linenoise and supply decks of
 ``signoff sim signoff/screenbias.toml linenoise --schematic`` (and ``supply``) at each corner,
 rerun with flt and rep recorded. Both decks trim the macro at 27 C and 1.2 V first.
 
