@@ -3,7 +3,7 @@
 .subckt sb_ota vdd vss nbias inp inn out
 
 * input pair
-* 640 um2 each for 0.22 mV of offset sigma, W/L 40 for weak inversion and the most gm per uA
+* 640 um2 each, 0.22 mV of the 0.27 mV offset sigma, W/L 40 for weak inversion and the most gm per uA
 xm1 f1 inn tail vss sg13_lv_nmos w=160u l=4u ng=16
 xm2 f2 inp tail vss sg13_lv_nmos w=160u l=4u ng=16
 
