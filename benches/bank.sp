@@ -4,6 +4,7 @@
 
 * the levels above the listed cells
 .include cells/screenbias.spice
+.include benches/bias_guess.sp
 
 * supplies
 vsup vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * linenoise: noise of the gate line and of one column, macro trimmed as the tester trims
 
 .include cells/screenbias.spice
+.include benches/bias_guess.sp
 
 vsup vdd 0 dc {vdd} ac 1
 * trim pins, each through 1k, set by the trim search

@@ -132,6 +132,7 @@ def compare_deck(header, netlist, supply, card):
 .include {header}
 .include {netlist}
 .include {ROOT}/cells/screenbias.spice
+.include {ROOT}/benches/bias_guess.sp
 .include {card}
 {OPTIONS}
 

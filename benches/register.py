@@ -70,6 +70,7 @@ def macro(header, netlist, supply, pixel_supply, selects, fd_a, fd_b, pins, ramp
     return f""".include {header}
 .include {netlist}
 .include {ROOT}/cells/screenbias.spice
+.include {ROOT}/benches/bias_guess.sp
 vsup vdd 0 {supply:g}{f" pwl(0 0 {ramp:g} {supply:g})" if ramp else ""}
 vpixel vpix 0 {pixel_supply:g}
 {pins}

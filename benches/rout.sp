@@ -1,6 +1,7 @@
 * rout: every column swept from 0.45 to 0.9 V, macro trimmed as the tester trims
 
 .include cells/screenbias.spice
+.include benches/bias_guess.sp
 
 vsup vdd 0 {vdd}
 * trim pins, each through 1k, set by the trim search

@@ -1,6 +1,7 @@
 * supply: small-signal vdd to every sink current, macro trimmed as the tester trims
 
 .include cells/screenbias.spice
+.include benches/bias_guess.sp
 
 vsup vdd 0 dc {vdd} ac 1
 * trim pins, each through 1k, set by the trim search; a pin at 1 follows vdd

@@ -1,6 +1,7 @@
 """Trim bench: the tester's two-code trim of the bank mean, then a sweep of all 64 codes."""
 
 import os
+import re
 import sys
 from contextlib import contextmanager
 from pathlib import Path
@@ -25,6 +26,35 @@ GUESSED += [f"xdut.xref.{node}" for node in ("ngate", "pgate", "degen", "drive",
                                              "ready_n", "start", "start_mid", "boost", "kick_mid")]
 GUESSED += [f"xdut.xdac.{node}" for node in ("shift", "comp", "dump")]
 
+# the inner nodes of the core's filter and OTA, as extraction names them (xota_pd) or as the
+# schematic does (xota.pd); without them every op of the macro falls back to gmin stepping
+CORE_PARTS = {"xota": "sb_ota", "xfilter": "sb_filter"}
+MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
+
+
+def core_nodes(netlist):
+    """Names of the core's inner filter and OTA nodes in the netlist text, for nodesets."""
+    extracted = sorted(set(re.findall(r"\b(x(?:ota|filter)_[a-z0-9_]+)\b", netlist)))
+    if extracted:
+        return [f"xdut.xcore.{name}" for name in extracted]
+    found = []
+    for instance, cell in CORE_PARTS.items():
+        body = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends", netlist, re.MULTILINE | re.DOTALL)
+        if not body:
+            raise RecordError(f"the netlist has neither the extracted core nor the subcircuit {cell}")
+        ports = set(body.group(1).split())
+        inner = set()
+        for line in body.group(2).splitlines():
+            fields = line.split()
+            if not fields or not fields[0].lower().startswith("x"):
+                continue
+            for field in fields[1:]:
+                if field in MODELS or "=" in field:
+                    break
+                inner.add(field)
+        found += [f"xdut.xcore.{instance}.{node}" for node in sorted(inner - ports)]
+    return found
+
 
 # Newton often fails where the code changes in the sweep, and each failure falls back to gmin
 # stepping. A short itl2 reaches it sooner, and KLU makes every step cheaper.
@@ -35,6 +65,8 @@ def deck(header, netlist, guess=None):
     columns = "\n".join(f"rcol{k} hold wire{k} 1k\nvm{k} wire{k} col{k} 0" for k in range(COLUMNS))
     ports = " ".join(f"col{k}" for k in range(COLUMNS))
     nodesets = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in (guess or {}).items())
+    if guess is None:
+        nodesets = f".include {ROOT}/benches/bias_guess.sp"
     # Each code pin's level is its tester source plus that bit of vcode, which stays at 0 unless
     # the 64 codes are read in one DC sweep.
     drives = "\n".join(f"v{pin} level_{pin} 0 0\n"
@@ -73,14 +105,14 @@ class Tester:
         levels = dict(zip(PINS, bits)) | pins(setting)
         return [f"alter v{pin} dc={level * self.supply}" for pin, level in levels.items()]
 
-    def guess(self, code, setting):
-        """Every node of GUESSED at one code and setting, for the next session's nodesets."""
-        names = [f"v({node})" for node in GUESSED]
+    def guess(self, code, setting, nodes):
+        """Every node of nodes at one code and setting, for the next session's nodesets."""
+        names = [f"v({node})" for node in nodes]
         found = self.session.values(*self.drive(code, setting), "op", "print " + " ".join(names))
         missing = [name for name in names if name not in found]
         if missing:
             raise RecordError(f"no voltage for {missing[0]}")
-        return {node: found[f"v({node})"] for node in GUESSED}
+        return {node: found[f"v({node})"] for node in nodes}
 
     def sweep(self, setting, folder):
         """Bank mean in A at every code of a range setting, from one DC sweep of vcode."""
@@ -113,12 +145,13 @@ class Tester:
 
 @contextmanager
 def tester_session(folder, name, header, netlist, supply, log):
-    """The tester's session, started from the bias nodes of one op from zero at the reset state."""
+    """The tester's session, started from the bias nodes of one op at the reset state."""
+    nodes = GUESSED + core_nodes(Path(netlist).read_text())
     guess_path = folder / "guess.sp"
     guess_path.write_text(deck(header, netlist))
     session = Session(guess_path, folder)
     try:
-        guess = Tester(session, supply).guess(32, NOMINAL)
+        guess = Tester(session, supply).guess(32, NOMINAL, nodes)
     finally:
         session.close()
         log += session.log

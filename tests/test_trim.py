@@ -102,3 +102,22 @@ def test_garbled_input_fails():
         linearity([5e-6] * 63)
     with pytest.raises(RecordError):
         interpolate(16, 5e-6, 48, 4e-6)
+
+
+def test_core_nodes_of_an_extracted_and_a_schematic_core():
+    import sys
+    from pathlib import Path
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    from trim import core_nodes
+
+    extracted = "X2 xota_f1 vg xota_tail vss sg13_lv_nmos w=10u\nX3 xfilter_ma xfilter_ld xfilter_bo vss sg13_lv_nmos\n"
+    assert core_nodes(extracted) == [f"xdut.xcore.{name}" for name in
+                                     ("xfilter_bo", "xfilter_ld", "xfilter_ma", "xota_f1", "xota_tail")]
+    schematic = (".subckt sb_ota vdd vss inp out\nxm1 f1 inp tail vss sg13_lv_nmos w=1u l=1u\n"
+                 "xr out f1 vss rppd w=1u l=2u\n.ends sb_ota\n"
+                 ".subckt sb_filter vdd vss rep flt\nxc flt vss cap_cmim w=1u l=1u\nxr rep mid vss rppd w=1u\n"
+                 ".ends sb_filter\n")
+    assert core_nodes(schematic) == ["xdut.xcore.xota.f1", "xdut.xcore.xota.tail", "xdut.xcore.xfilter.mid"]
+    with pytest.raises(RecordError):
+        core_nodes(".subckt sb_ota vdd vss\n.ends\n")
