@@ -231,3 +231,64 @@ extracted, sb_ref schematic) unless a line says otherwise.
      - Later work: sb_ref's three breaks come out as pin pairs of an assembly cell, joined in a top
        cell of straps. sb_ref is still a schematic, so ref_loops_pm still opens its loops in it.
      - Not yet run. The item stands in the open list.
+   * - E1
+     - vdd off for 2 us (0.5 us fall, 1 us rise): the OTA's bypass timer still holds about 0.8 V, so
+       its output source waits for its 1 Mohm, 5 pF filter, and the columns are within 1% only 12.5
+       us or more after vdd is back.
+     - high
+     - Later work: every bypass restarts from its cold-start state whenever the supply or the
+       reference's bias falls away. Own row restart (off 1, 2 and 10 us) at 5 us.
+     - Not yet built or run on this design. The item stands in the open list.
+   * - E2
+     - vdd dips from 1.2 to 0.8 V for 1 us: every column overshoots by 43 to 53% once vdd returns and
+       is still outside 1% 14 us later.
+     - high
+     - Later work: the bias-good detection of E1 also catches a dip. Own row brownout at 5 us, with
+       the peak error printed.
+     - Not yet built or run on this design. The item stands in the open list.
+   * - E3
+     - A trim write from code 32 to 48 settles through the 4.4 us replica filter: within 1% after 13.9
+       to 15.6 us.
+     - medium
+     - Later work: a write re-opens the replica filter's bypass and releases it as at start-up. Own
+       row write_settle at 5 us.
+     - Not yet built or run on this design. The item stands in the open list.
+   * - X1
+     - Equal rppd stripes make the Vgs string's geometric taps linear, so the top range step becomes
+       1.111 against 1.10.
+     - high
+     - Later work: each tap segment drawn as one stripe of its own length; only xr_top and xr_degen
+       cut into equal series stripes, written so in the schematic.
+     - Not yet drawn. sb_ref_config stands in the open list.
+   * - X2
+     - Stacks split into fingers lose their middle nodes in LVS.
+     - medium
+     - Later work: strap every middle diffusion, or write each finger's stack as its own instance and
+       rerun refblock, refloop and the range settings before drawing.
+     - Not yet drawn. sb_ref_config stands in the open list.
+   * - X3
+     - On an extracted reference the loop break can open only some fingers and still pass.
+     - medium
+     - Later work: refloop finds every finger by model, gate net and the unordered pair of diffusion
+       nets, and fails unless their widths add up to the schematic device.
+     - Not yet built. sb_ref is still a schematic, where refloop opens named instances.
+   * - X4
+     - CI time cannot be recovered by moving samples out of it.
+     - medium
+     - .ci/run starts the drawn blocks' configurations beside the macro's with one core each and prints
+       each configuration's wall time.
+     - The CI run named at the head of this document, with the wall times in its log.
+   * - X5
+     - cells/screenbias.spice neither includes nor defines its blocks, so it cannot be the macro's
+       LVS schematic, and back-annotated totals would count the leaves' wiring twice.
+     - low
+     - Later work: the macro's configuration takes a wrapper that includes the leaf files, and only
+       the top level's own share of each net goes into cells/screenbias.spice.
+     - Not yet built. macro_config stands in the open list.
+   * - Y1 to Y5
+     - The 64-column plan: the segment step with the OTA's offset (Y1), a class-AB output (Y2), the
+       bank rail's ties (Y3), CI time (Y4) and the replica off the column grid (Y5).
+     - high to low, for the 64-column work
+     - Later work, with review_U4 in the open list. The OTA already measures 0.268 mV of offset
+       sigma, which Y1's 0.26 mV does not yet allow.
+     - Not yet built or run.
