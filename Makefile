@@ -106,11 +106,14 @@ corerout: venv layout
 	PATH=$(abspath build/venv/bin):$$PATH signoff sim signoff/sb_core.toml corerout --corner $(CORNER)
 
 # Outside CI: the trim rows at all fifteen MOS and rppd corners (27 C, 1.2 V, three samples each),
-# then each block's shortest bench where temperature and supply cross. Every printed line, misses
-# included, lands in build/crossings/crossings.log.
+# then each block's shortest bench where temperature and supply cross. The runs share CROSS_JOBS
+# cores, one each, the trim searches first. Every printed line, misses included, lands in
+# build/crossings/crossings.log in the order of the list.
 CROSS := PATH=$(abspath build/venv/bin):$$PATH signoff sim
+CROSS_JOBS ?= 8
 MOS_RPPD := $(foreach mos,tt ss ff sf fs,$(foreach res,typ bcs wcs,x_$(mos)_r$(res)))
 TEMP_SUPPLY := x_ss_1v32_m20c x_ff_1v08_85c
+CROSS_BENCHES := refblock refloop sinkblock dacblock otablock match power loop rout bank startup supply linenoise bufloop
 
 # the reference alone at the fifteen MOS and rppd corners, for the range code (about 6 minutes)
 refrange: venv
@@ -120,17 +123,15 @@ refrange: venv
 
 crossings: venv layout
 	mkdir -p build/crossings
-	: > build/crossings/crossings.log
-	for corner in $(MOS_RPPD); do \
-	  $(CROSS) signoff/crossings/crossings.toml trim --corner $$corner --samples 3 --out build/crossings/trim_$$corner \
-	    >> build/crossings/crossings.log 2>&1 || echo "trim $$corner: exit $$?" >> build/crossings/crossings.log; \
-	done
-	for corner in $(TEMP_SUPPLY); do \
-	  for bench in refblock refloop sinkblock dacblock otablock match power loop rout bank startup; do \
-	    $(CROSS) signoff/crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner \
-	      >> build/crossings/crossings.log 2>&1 || echo "$$bench $$corner: exit $$?" >> build/crossings/crossings.log; \
-	  done; \
-	  $(CROSS) signoff/crossings/sb_core.toml corerout --corner $$corner --out build/crossings/corerout_$$corner \
-	    >> build/crossings/crossings.log 2>&1 || echo "corerout $$corner: exit $$?" >> build/crossings/crossings.log; \
-	done
+	{ for corner in $(MOS_RPPD); do echo "crossings trim $$corner --samples 3"; done; \
+	  for corner in $(TEMP_SUPPLY); do \
+	    for bench in $(CROSS_BENCHES); do echo "crossings $$bench $$corner"; done; \
+	    echo "sb_core corerout $$corner"; \
+	  done; } > build/crossings/jobs
+	PATH=$(abspath build/venv/bin):$$PATH xargs -P $(CROSS_JOBS) -L 1 sh -c \
+	  'signoff sim signoff/crossings/$$0.toml $$1 --corner $$2 -j 1 $$3 $$4 --out build/crossings/$$1_$$2 \
+	   > build/crossings/$$1_$$2.log 2>&1 || echo "$$1 $$2: exit $$?" >> build/crossings/$$1_$$2.log' \
+	  < build/crossings/jobs
+	while read -r config bench corner rest; do cat build/crossings/$${bench}_$$corner.log; done \
+	  < build/crossings/jobs > build/crossings/crossings.log
 	grep -v "^Not a sign-off" build/crossings/crossings.log
