@@ -186,7 +186,7 @@ def rst_table(header, rows):
 MACRO = "extracted core and DAC, sb_ref schematic"
 SOURCE = {"refloop": "sb_ref schematic", "dacloop": MACRO, "model": "model against the " + MACRO,
           "logic": "RTL with the model (ngspice and Icarus)", "flow": "routed register (OpenROAD)",
-          "register": MACRO + ", register in Icarus"}
+          "register": MACRO + ", register in Icarus", "otablock": "sb_ota schematic, block bench"}
 
 
 def limits():
@@ -229,22 +229,7 @@ def figure_tables(run, drift, name):
 
 # rows whose worst value is their smallest
 LOWER = {"trim_high", "trim_high_crossed", "trim_monotonic", "trim_monotonic_crossed", "phase_margin",
-         "ref_loops_pm", "dac_loop_pm", "flow_setup", "flow_hold"}
-
-
-def layouts():
-    import klayout.lay as lay
-
-    for cell, size in (("sb_core", (1400, 520)), ("sb_dac", (1000, 800))):
-        view = lay.LayoutView()
-        view.load_layout(str(ROOT / "build" / "gds" / f"{cell}.gds"))
-        view.load_layer_props(str(Path("/opt/pdk") / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"))
-        view.set_config("background-color", "#ffffff")
-        view.set_config("grid-visible", "false")
-        view.set_config("text-visible", "false")
-        view.max_hier()
-        view.zoom_fit()
-        view.save_image(str(DOC / f"{cell}.png"), *size)
+         "ref_loops_pm", "dac_loop_pm", "buffer_loop_pm", "flow_setup", "flow_hold"}
 
 
 def main():
@@ -263,7 +248,6 @@ def main():
     except (RecordError, KeyError, StopIteration, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    layouts()
     return 0
 
 

@@ -4,7 +4,7 @@ import os
 
 import pya
 
-for cell, width, height in (("sb_core", 1400, 720), ("sb_dac", 1000, 1000)):
+for cell, width, height in (("sb_core", 1400, 720), ("sb_dac", 1000, 800)):
     view = pya.LayoutView()
     view.load_layout(f"build/gds/{cell}.gds")
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
