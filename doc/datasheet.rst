@@ -8,9 +8,11 @@ the bank mean to 5.0 uA once, at 27 C and 1.2 V, and the result is held in a 9-b
 
 A constant-gm beta multiplier biases the OTA and sets a Vgs/rppd current I_p, which a 3-bit range
 code scales in steps of about 1.088. A 6-bit DAC of 72 fixed and 63 switched PMOS units copies I_p
-into a diode-connected replica sink. A two-stage Miller OTA in unity gain copies the replica's gate
-voltage onto the shared gate line of the 16 column sinks, and each sink is a saturated NMOS on a
-triode NMOS, so it keeps a high output resistance at a 0.45 V column.
+into a diode-connected replica sink. The replica's gate voltage passes a 4.4 us RC filter with a
+start-up bypass, and a two-stage Miller OTA in unity gain copies it onto the shared gate line of the
+16 column sinks. Each sink is a saturated NMOS on a triode NMOS, so it keeps a high output
+resistance at a 0.45 V column. The OTA drives the line with an NMOS under its Miller capacitor, so
+neither the supply nor the replica's noise reaches the line, which would move every column at once.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +27,8 @@ triode NMOS, so it keeps a high output resistance at a 0.45 V column.
      - 50-unit mirror reference, buffered unit gate line, 185 units in a dummy ring, switches and drivers
      - extracted from build/gds/sb_dac.gds (capacitance)
    * - sb_core
-     - OTA, replica, 16 sinks and two dummies, and their routing
+     - OTA, replica filter with its precharge buffer and timers, replica, 16 sinks and two dummies,
+       and their routing
      - extracted from build/gds/sb_core.gds (capacitance)
    * - sb_trim_reg
      - trim register, rtl/sb_trim_reg.sv
@@ -88,13 +91,16 @@ Operating conditions
 Performance
 -----------
 
-Every figure below comes from the CI run of commit af1b65a (``.ci/run`` on a clean clone, 24 min 42 s on 8 cores). The whole-macro benches simulate the extracted netlists of
-sb_core and sb_dac and the schematic of sb_ref. signoff labels these runs "met on the schematic",
-because sb_ref is not drawn. Current figures (recovery, rout, trim mean, model, register) are after
-trim, and the matching figures are before it. Each sampled row gives its worst value over the
-samples at that corner (ten at tt, ss and ff, three at the crossed corners). The corners are tt
-(1.2 V, 27 C), ss (ss MOS, wcs passives, 1.08 V, -20 C), ff (ff MOS, bcs passives, 1.32 V, 85 C),
-and four MOS against rppd crossings at 1.2 V and 27 C.
+Every figure below comes from the CI run of commit 88e6644 (``.ci/run`` on a clean clone, 24 min 6 s on
+8 cores). The whole-macro benches simulate the extracted netlists of sb_core and sb_dac and the
+schematic of sb_ref. signoff labels these runs "met on the schematic", because sb_ref is not drawn.
+Current figures (recovery, rout, trim mean, model, register) are after trim, and the matching
+figures are before it. Each sampled row gives its worst value over the samples at that corner (ten
+at tt, ss and ff, three at the crossed corners). The corners are tt (1.2 V, 27 C), ss (ss MOS, wcs
+passives, 1.08 V, -20 C), ff (ff MOS, bcs passives, 1.32 V, 85 C), and four MOS against rppd
+crossings at 1.2 V and 27 C. The benches that read a trimmed macro (bank, rout, supply, linenoise)
+trim it as the tester does, at 27 C and 1.2 V of the corner's process, and then run at the corner's
+own temperature and supply with that code and setting.
 
 .. list-table::
    :header-rows: 1
@@ -106,67 +112,67 @@ and four MOS against rppd crossings at 1.2 V and 27 C.
      - source
    * - function_tt
      - at most 150 ns
-     - 103.3 ns
+     - 105.7 ns
      - tt
      - extracted core and DAC, sb_ref schematic
    * - recovery
      - at most 150 ns
-     - 113.3 ns
-     - ss_1v08_m20c (95.7 to 103.4 elsewhere)
+     - 108.5 ns
+     - ss_1v08_m20c (104.1 to 107.8 elsewhere)
      - extracted core and DAC, sb_ref schematic
    * - recovery_fast (stretch)
      - at most 100 ns
-     - 113.3 ns, missed at 6 of 7 corners (best 95.7)
+     - 108.5 ns, missed at 7 of 7 corners (best 104.1)
      - ss_1v08_m20c
      - extracted core and DAC, sb_ref schematic
    * - matching, before trim
      - at most 0.5%
      - 0.245%
-     - tt, sample 4 of 10
+     - tt, sample 5 of 10
      - extracted core and DAC, sb_ref schematic
    * - bank_mean_spread (own, stretch)
      - at most 0.4%
-     - 0.789%, missed
+     - 0.630%, missed
      - tt, 10 samples
      - extracted core and DAC, sb_ref schematic
    * - rout, after trim
      - at most 5%
-     - 1.77%
+     - 1.75%
      - ss_1v08_m20c
      - extracted core and DAC, sb_ref schematic
    * - trim_low
      - at most 3.75 uA
-     - 3.665 uA
+     - 3.616 uA
      - ss_1v08_m20c, 10 samples at each corner
      - extracted core and DAC, sb_ref schematic
    * - trim_high
      - at least 6.25 uA
-     - 6.603 uA
+     - 6.591 uA
      - tt
      - extracted core and DAC, sb_ref schematic
    * - trim_lsb
      - at most 1.2%
-     - 1.081%
+     - 1.086%
      - ss_1v08_m20c
      - extracted core and DAC, sb_ref schematic
    * - trim_monotonic
      - at least 0%
-     - 0.865%
+     - 0.867%
      - tt
      - extracted core and DAC, sb_ref schematic
    * - trim_mean, after trim
      - at most 1.5%
-     - 0.477%
+     - 0.493%
      - ss_1v08_m20c
      - extracted core and DAC, sb_ref schematic
    * - trim rows at the crossings (own)
      - as above
-     - 3.705 uA, 6.415 uA, 1.036%, 0.855%, 0.425%
-     - sf_rbcs, ff_rtyp, sf_rbcs, ff_rwcs, ff_rwcs; 3 samples each
+     - 3.694 uA, 6.347 uA, 1.029%, 0.857%, 0.495%
+     - sf_rbcs, ff_rtyp, ff_rtyp, ff_rwcs, ss_rbcs; 3 samples each
      - extracted core and DAC, sb_ref schematic
    * - phase_margin
      - at least 55 deg
-     - 83.6 deg
+     - 69.6 deg
      - ff_1v32_85c
      - extracted core and DAC, sb_ref schematic
    * - ref_loops_pm
@@ -176,32 +182,52 @@ and four MOS against rppd crossings at 1.2 V and 27 C.
      - sb_ref schematic
    * - dac_loop_pm
      - at least 45 deg
-     - 68.7 deg
+     - 68.6 deg
      - ff_1v32_85c
+     - extracted core and DAC, sb_ref schematic
+   * - buffer_loop_pm (own)
+     - at least 45 deg
+     - 88.5 deg
+     - ff_rwcs_27c
      - extracted core and DAC, sb_ref schematic
    * - startup, 1 us and 1 ms ramps
      - at most 5 us
-     - 2.13 us (0 on the 1 ms ramp)
+     - 2.62 us (0 on the 1 ms ramp)
      - ss_1v08_m20c
      - extracted core and DAC, sb_ref schematic
    * - startup_mismatch (own), 1 us ramp
      - at most 5 us
-     - 2.31 us
+     - 2.96 us
      - ss_1v08_m20c, 10 samples at each of tt, ss, ff
      - extracted core and DAC, sb_ref schematic
    * - power
      - at most 250 uA
-     - 151.0 uA
+     - 219.7 uA
      - tt
      - extracted core and DAC, sb_ref schematic
+   * - supply_rejection (own)
+     - at most 20 %/V
+     - 7.30 %/V near 5 MHz
+     - ss_1v08_m20c (7.03 to 7.20 elsewhere)
+     - extracted core and DAC, sb_ref schematic
+   * - line_noise (own)
+     - at most 50 uV rms
+     - 37.3 uV
+     - ff_1v32_85c (28.1 to 32.9 elsewhere)
+     - extracted core and DAC, sb_ref schematic
+   * - ota_offset (own)
+     - at most 0.34 mV sigma
+     - 0.268 mV
+     - tt, 10 samples
+     - OTA schematic, block bench
    * - model
      - at most 2%
-     - 0.557%
-     - ss_rbcs_27c (0.327 at tt)
+     - 0.515%
+     - ss_rbcs_27c (0.289 at tt)
      - model against the macro
    * - model_tt (own)
      - at most 2%
-     - 0.327%
+     - 0.289%
      - tt
      - model against the macro
    * - logic_bench
@@ -216,12 +242,12 @@ and four MOS against rppd crossings at 1.2 V and 27 C.
      - RTL in Icarus
    * - function_register (own)
      - at most 2.5%
-     - 0.267%
+     - 0.283%
      - tt
      - macro, register in Icarus
    * - register_recovery (own)
      - at most 150 ns
-     - 83.1 ns (code 40, setting 6)
+     - 86.1 ns (code 40, setting 6)
      - tt
      - macro, register in Icarus
    * - flow_setup
@@ -241,7 +267,7 @@ and four MOS against rppd crossings at 1.2 V and 27 C.
      - routed register
    * - core_rout (signoff/sb_core.toml)
      - at most 5%
-     - 1.767%
+     - 1.768%
      - ss_1v08_m20c
      - extracted sb_core alone
    * - dac_lsb (signoff/sb_dac.toml)
@@ -251,24 +277,83 @@ and four MOS against rppd crossings at 1.2 V and 27 C.
      - extracted sb_dac with sb_ref
 
 Every binding row is met at every corner it names, and ``signoff run`` ends in SIGNOFF PASS on all
-three configurations. The two stretch rows are missed. recovery_fast is limited by the falling edge
-at the slow, cold corner, where the column slews for about 90 ns before it reaches 0.45 V.
+three configurations. The two stretch rows are missed. recovery_fast is limited by the falling edge,
+where the column slews for about 90 ns before it reaches 0.45 V, and after a trim at 27 C the current
+at a hot or cold corner differs from 5.0 uA by up to 10%, which stretches that slew.
 bank_mean_spread is the spread of the untrimmed bank mean between instances, which the tester's
 trim removes, and which is set by the OTA's offset and the reference's matched area (see
 :doc:`notes/bank_mean_spread`).
 
 The matching row counts each bank around its own mean, which is the column-to-column pattern that a
 sensor sees: 0.245% at worst over ten instances. Pooled over all 160 sinks of the same ten instances
-around one mean, the sigma is 0.778% before trim, because each instance's own mean shift (0.789%
-between instances) adds to it. The tester's trim removes that shift for each part.
+around one mean, the sigma is 0.628% before trim, because each instance's own mean shift (0.630%
+sigma between instances) dominates it. The tester's trim removes that shift for each part.
 
-After the trim at 27 C and 1.2 V the bank mean falls with temperature by about 1.4% for every 10 C,
-from about +6% at -20 C to about -9% at 85 C, and it moves by 0.6% at most between 1.08 and 1.32 V
-(table below the corner table). This follows the Vgs/rppd current of the reference and agrees with
-the model's fitted tc1 of -1300 to -1560 ppm/C at the three main corners. No row of the
-specification bounds the absolute current over temperature, so the datasheet only states it. A
-part that needs 5.0 uA at another temperature can be trimmed there, since the register holds any
-code and setting.
+After the trim at 27 C and 1.2 V the bank mean falls with temperature, from +5.4 to +6.8% at
+-20 C to -7.8 to -10.2% at 85 C over the three process corners and supplies, and the supply moves it
+by 0.53% at most between 1.08 and 1.32 V (table below the corner table, from ``make drift`` run on
+commit 9307dec, whose circuits and benches are those of 88e6644). This follows the Vgs/rppd current
+of the reference. No row of the specification bounds the absolute current over temperature, so the
+datasheet only states it. A part that needs 5.0 uA at another temperature can be trimmed there,
+since the register holds any code and setting.
+
+Row noise and supply
+--------------------
+
+Whatever moves the gate line moves all 16 column currents together, which the image shows as row
+noise, and correlated double sampling removes it only at low frequency. Two own rows bound it, both
+on the trimmed macro at every corner. The supply bench sweeps vdd small-signal from 1 kHz to 10 MHz
+and takes the largest change of any sink current per volt of vdd, relative to the bank mean. The
+linenoise bench integrates the gate line's noise from 10 kHz to 10 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_1v08_m20c
+     - ff_1v32_85c
+     - limit
+   * - worst sink current per volt of vdd (%/V)
+     - 7.05
+     - 7.30
+     - 7.20
+     - 20
+   * - frequency of that peak (MHz)
+     - 5.0
+     - 5.0
+     - 5.0
+     -
+   * - rep from vdd at that frequency (V/V)
+     - 0.135
+     - 0.133
+     - 0.128
+     -
+   * - gate line from vdd at that frequency (V/V)
+     - 0.0099
+     - 0.0098
+     - 0.0115
+     -
+   * - gate-line noise, 10 kHz to 10 MHz (uV rms)
+     - 31.7
+     - 28.1
+     - 37.3
+     - 50
+   * - one column's own noise from its sink, 10 kHz to 10 MHz (nA rms)
+     - 2.16
+     - 2.14
+     - 2.15
+     -
+
+The gate line follows vdd by about 0.01 V/V at worst, so 10 mV of ripple moves every column by less
+than 0.08%. The 37 uV of correlated line noise is about 0.027% of every column current, under the
+0.043% that each column's own sink adds, which is not correlated between columns. Before the
+replica filter and the folded OTA (the same benches at commit 0f8c351, tt), the figures were
+631 %/V at 2.8 MHz, with the line following vdd by 0.89 V/V, and 208.5 uV rms.
+
+The replica filter holds the line for about 4.4 us after any change of rep. The register should
+therefore be written during power-up, while the filter is still bypassed, and a later write settles
+with the filter's time constant.
 
 .. include:: datasheet_figures.rst
 
@@ -289,7 +374,19 @@ of the same CI run.
 .. image:: current_temperature.png
 
 Bank mean against temperature at three supplies, after the tester's trim at 27 C and 1.2 V, at three
-process corners. From ``make drift`` run on commit af1b65a (extracted core and DAC, sb_ref schematic).
+process corners. From the same ``make drift`` run (extracted core and DAC, sb_ref schematic).
+
+.. image:: supply_rejection.png
+
+Largest change of any sink current per volt of vdd against frequency at tt, relative to the bank
+mean, on the trimmed macro, before and after the replica filter and the folded OTA. From the supply
+bench of the same CI run, and of ``signoff sim`` at commit 0f8c351 (both with the extracted core and
+DAC of their commit and the schematic of sb_ref).
+
+.. image:: line_noise.png
+
+Noise density of the gate line at tt on the trimmed macro, before and after. From the linenoise
+bench of the same two runs.
 
 .. image:: recovery_tt.png
 

@@ -6,10 +6,12 @@ architecture. Each finding below is a case that breaks the architecture as first
 fix that went into the design and the bench or run that covers it. A second set of cases (S1 to S4)
 came from a later reading, and a review of the revised plan for the drawn core gave T1 to T5. A third
 reading, of the plan for row noise and what lies beyond the specification, gave V1, V2 and U1 to U5.
-R1 to S4 give the first cut's schematic figures unless a line says otherwise. T1 to T5 give the
-figures of the CI sign-off run on the extracted core (sb_ref and sb_dac as schematics), and each
-line names its run. V1 to U5 give the figures of the CI sign-off run of commit @RUN@ (core and DAC
-extracted, sb_ref schematic) unless a line says otherwise.
+A fourth reading, of restart after supply events and of the drawn macro, gave E1 to E3 and X1 to X5,
+and a fifth, of the 64-column bank, gave Y1 to Y5. R1 to S4 give the first cut's schematic figures
+unless a line says otherwise. T1 to T5 give the figures of the CI sign-off run on the extracted core
+(sb_ref and sb_dac as schematics), and each line names its run. V1 to U5 give the figures of the CI
+run of commit 88e6644 (core and DAC extracted, sb_ref schematic) unless a line says otherwise. Most of
+E1 to Y5 is later work and stands in the open list.
 
 .. list-table::
    :header-rows: 1
@@ -201,12 +203,14 @@ extracted, sb_ref schematic) unless a line says otherwise.
        while the filter is bypassed, as the datasheet asks.
      - startup on both ramps: at most 2.62 us (1 us ramp, ss_1v08_m20c), 0 on the 1 ms ramp.
        startup_mismatch: at most 2.96 us over ten samples at each of three corners. Loop phase margin
-       69.6 to 79.1 deg. The filter creates no loop.
+       69.6 to 79.1 deg. The filter itself adds no loop, and its precharge buffer, a loop
+       while it runs, has 88.5 to 104.2 deg (buffer_loop_pm, seven corners).
    * - U2
      - A cascode at the DAC output shields rep only if its gate follows vdd.
      - medium
-     - No cascode was added. The replica filter passes rep's supply coupling (0.10 to 0.12 V/V at
-       5 MHz) only 0.004 V/V onward to the OTA's input, which the supply bench covers.
+     - No cascode was added. rep still follows vdd by 0.13 to 0.16 V/V at the supply bench's worst
+       frequency (5.0 to 5.6 MHz), and the replica filter passes about 0.004 V/V of it onward to the
+       OTA's input (scratch runs in :doc:`notes/replica_filter`).
      - Supply bench: rep_vv and vg_vv printed at the worst frequency at every corner; the row holds at
        7.3 %/V at worst.
    * - U3
@@ -275,9 +279,13 @@ extracted, sb_ref schematic) unless a line says otherwise.
    * - X4
      - CI time cannot be recovered by moving samples out of it.
      - medium
-     - .ci/run starts the drawn blocks' configurations beside the macro's with one core each and prints
-       each configuration's wall time.
-     - The CI run named at the head of this document, with the wall times in its log.
+     - .ci/run starts the drawn blocks' configurations beside the macro's with one core each, the
+       macro's keeping every core, and prints each configuration's wall time. The register run, the
+       longest single run, is queued first among the project's own rows.
+     - CI run of 88e6644 on a clean clone: 24 min 6 s in all, signoff/screenbias.toml 1416 s, and
+       beside it sb_core 43 s and sb_dac 209 s. A run of ab494cf that left the macro's configuration
+       six cores and queued the register run last took 36 min 28 s, and the landed CI of 5d992f2,
+       with the configurations one after another, 35 min 58 s. No row or sample moved.
    * - X5
      - cells/screenbias.spice neither includes nor defines its blocks, so it cannot be the macro's
        LVS schematic, and back-annotated totals would count the leaves' wiring twice.

@@ -95,38 +95,43 @@ column voltage and the temperature, with its parameters taken from block benches
 
 ## Results
 
-Every figure below is from the CI run of commit af1b65a (`.ci/run` on a clean clone, 24 min 42 s on
-8 cores), with sb_core and sb_dac extracted from their layouts and sb_ref simulated as a schematic,
-unless a row says otherwise. Current figures are after trim and mismatch figures before it. The
-corners are tt (1.2 V, 27 C), ss_1v08_m20c (ss MOS, wcs passives, 1.08 V, -20 C) and ff_1v32_85c (ff
-MOS, bcs passives, 1.32 V, 85 C), and four MOS against rppd crossings at 1.2 V and 27 C (ss with bcs,
-ff with wcs, sf with bcs, ff with typical rppd), which run every row that names no corners. The
+Every figure below is from the CI run of commit 88e6644 (`.ci/run` on a clean clone with an empty HOME,
+24 min 6 s on 8 cores), with sb_core and sb_dac extracted from their layouts and sb_ref simulated as a
+schematic, unless a row says otherwise. signoff labels these rows "met on the schematic", because
+sb_ref is not drawn yet. Current figures are after trim and mismatch figures before it. The corners
+are tt (1.2 V, 27 C), ss_1v08_m20c (ss MOS, wcs passives, 1.08 V, -20 C) and ff_1v32_85c (ff MOS,
+bcs passives, 1.32 V, 85 C), and four MOS against rppd crossings at 1.2 V and 27 C (ss with bcs, ff
+with wcs, sf with bcs, ff with typical rppd), which run every row that names no corners. The
 datasheet (doc/datasheet.rst) gives every row at every corner.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| function_tt: recovery at tt | at most 150 ns | 103.3 ns | tt | extracted core and DAC |
-| recovery | at most 150 ns | 113.3 ns (95.7 to 103.4 at the other six corners) | ss_1v08_m20c | extracted core and DAC |
-| recovery_fast (stretch) | at most 100 ns | 113.3 ns, missed at six of seven corners | ss_1v08_m20c | extracted core and DAC |
-| matching, before trim | at most 0.5% | 0.245% (0.778% pooled over all 160 sinks) | tt, ten samples | extracted core and DAC |
-| bank_mean_spread (stretch, own) | at most 0.4% | 0.789%, missed | tt, ten samples | extracted core and DAC |
-| rout | at most 5% | 1.77% | ss_1v08_m20c | extracted core and DAC |
-| trim_low | at most 3.75 uA | 3.665 uA | ss, ten samples at each corner | extracted core and DAC |
-| trim_high | at least 6.25 uA | 6.603 uA | tt | extracted core and DAC |
-| trim_lsb | at most 1.2% | 1.081% | ss | extracted core and DAC |
-| trim_monotonic | at least 0% | 0.865% | tt | extracted core and DAC |
-| trim_mean, after trim | at most 1.5% | 0.477% | ss | extracted core and DAC |
-| trim rows at the four crossings (own, three samples each) | as above | 3.705 uA, 6.415 uA, 1.036%, 0.855%, 0.425% | sf with bcs, ff with typical rppd, ff with wcs | extracted core and DAC |
-| phase_margin | at least 55 deg | 83.6 deg | ff_1v32_85c | extracted core and DAC |
+| function_tt: recovery at tt | at most 150 ns | 105.7 ns | tt | extracted core and DAC |
+| recovery | at most 150 ns | 108.5 ns (104.1 to 107.8 at the other six corners) | ss_1v08_m20c | extracted core and DAC |
+| recovery_fast (stretch) | at most 100 ns | 108.5 ns, missed at all seven corners | ss_1v08_m20c | extracted core and DAC |
+| matching, before trim | at most 0.5% | 0.245% (0.628% pooled over all 160 sinks) | tt, ten samples | extracted core and DAC |
+| bank_mean_spread (stretch, own) | at most 0.4% | 0.630%, missed | tt, ten samples | extracted core and DAC |
+| rout | at most 5% | 1.75% | ss_1v08_m20c | extracted core and DAC |
+| trim_low | at most 3.75 uA | 3.616 uA | ss, ten samples at each corner | extracted core and DAC |
+| trim_high | at least 6.25 uA | 6.591 uA | tt | extracted core and DAC |
+| trim_lsb | at most 1.2% | 1.086% | ss | extracted core and DAC |
+| trim_monotonic | at least 0% | 0.867% | tt | extracted core and DAC |
+| trim_mean, after trim | at most 1.5% | 0.493% | ss | extracted core and DAC |
+| trim rows at the four crossings (own, three samples each) | as above | 3.694 uA, 6.347 uA, 1.029%, 0.857%, 0.495% | sf with bcs, ff with typical rppd (twice), ff with wcs, ss with bcs | extracted core and DAC |
+| phase_margin | at least 55 deg | 69.6 deg | ff_1v32_85c | extracted core and DAC |
 | ref_loops_pm | at least 45 deg | 57.3 deg (Vgs loop, setting 0) | ss_1v08_m20c | schematic of sb_ref |
-| dac_loop_pm | at least 45 deg | 68.7 deg (setting 7) | ff_1v32_85c | extracted core and DAC |
-| startup, 1 us and 1 ms ramps | at most 5 us | 2.13 us (0 on the 1 ms ramp) | ss_1v08_m20c | extracted core and DAC |
-| startup_mismatch (own), 1 us ramp | at most 5 us | 2.31 us | ss_1v08_m20c, ten samples at each corner | extracted core and DAC |
-| power | at most 250 uA | 151.0 uA | tt | extracted core and DAC |
-| model | at most 2% | 0.557% (0.327% at tt) | ss_rbcs_27c | model against the macro |
+| dac_loop_pm | at least 45 deg | 68.6 deg (setting 7) | ff_1v32_85c | extracted core and DAC |
+| buffer_loop_pm (own): the replica filter's precharge buffer | at least 45 deg | 88.5 deg | ff_rwcs_27c | extracted core and DAC |
+| startup, 1 us and 1 ms ramps | at most 5 us | 2.62 us (0 on the 1 ms ramp) | ss_1v08_m20c | extracted core and DAC |
+| startup_mismatch (own), 1 us ramp | at most 5 us | 2.96 us | ss_1v08_m20c, ten samples at each corner | extracted core and DAC |
+| power | at most 250 uA | 219.7 uA | tt | extracted core and DAC |
+| supply_rejection (own): worst sink current per volt of vdd, 1 kHz to 10 MHz | at most 20 %/V | 7.30 %/V (7.03 to 7.20 elsewhere), near 5 MHz | ss_1v08_m20c | extracted core and DAC |
+| line_noise (own): gate line, 10 kHz to 10 MHz | at most 50 uV rms | 37.3 uV (28.1 to 32.9 elsewhere) | ff_1v32_85c | extracted core and DAC |
+| ota_offset (own) | at most 0.34 mV sigma | 0.268 mV | tt, ten samples | schematic OTA in its block bench |
+| model | at most 2% | 0.515% (0.289% at tt) | ss_rbcs_27c | model against the macro |
 | logic_bench, logic_reset | 0 | 0 failures of 36 checks, 0 unknown outputs | tt | RTL with the model, Icarus |
-| function_register (own) | at most 2.5% | 0.267% (written code 40, setting 6) | tt | macro, register under d_cosim |
-| register_recovery (own) | at most 150 ns | 83.1 ns | tt | macro, register under d_cosim |
+| function_register (own) | at most 2.5% | 0.283% (written code 40, setting 6) | tt | macro, register under d_cosim |
+| register_recovery (own) | at most 150 ns | 86.1 ns | tt | macro, register under d_cosim |
 | flow_setup, flow_hold | at least 0 ns | 5.315 ns, 0.106 ns | slow and fast Liberty, 5% derate | routed register |
 | flow_route | 0 | 0 violations | | routed register |
 | core_rout (`signoff run signoff/sb_core.toml`) | at most 5% | 1.77% | ss_1v08_m20c | extracted core alone |
@@ -134,14 +139,23 @@ datasheet (doc/datasheet.rst) gives every row at every corner.
 
 All three configurations end in SIGNOFF PASS. The drawn core and DAC pass DRC with zero errors and
 LVS, and our own script finds no LU.b or wide-line spacing violation on either (`make rules`). The
-core's extracted wiring is 0.97 fF on each column and 493 fF on the gate line. The sink's own devices
-add about 22 fF on each column, so the drain side is above the 10 fF budget of the plan, while the
-recovery row holds with 37 ns to spare. The crossings of supply and temperature and all fifteen MOS
-against rppd pairs were run once outside CI with `make crossings`, before the DAC was drawn, and met
-every binding row (see "Corner crossings" in doc/). After the trim at 27 C the bank mean moves from
-about +6% at -20 C to about -9% at 85 C (`make drift`, in the datasheet); no row bounds it.
+core's extracted wiring is 0.97 fF on each column and 603 fF on the gate line, of which 323 fF is the
+gate area of the sinks and the OTA's input pair that the extraction counts on the net. The sink's own
+devices add about 22 fF on each column, so the drain side is above the 10 fF budget of the plan, while
+the recovery row holds with 41 ns to spare. The supply moves every sink by at most 7.3% per volt, so
+10 mV of ripple moves every column by less than 0.08%, and the gate line's noise of 37 uV rms at worst
+is 0.027% of every column current, correlated, against 2.15 nA rms (0.043%) that each column's own
+sink adds on its own. `make crossings` on commit 9307dec, whose circuits and benches are those of the
+CI run, met the five trim rows at all fifteen MOS against rppd pairs, and every binding row of its
+benches at both crossings of supply and temperature, supply_rejection and line_noise among them (see
+"Corner crossings" in doc/). After the trim at 27 C the bank mean moves from about +6% at -20 C to
+about -9% at 85 C (`make drift`, in the datasheet); no row bounds it.
 
-The open list, `signoff/pending`, which CI prints at the end of its run, holds no item.
+The open list, `signoff/pending`, which CI prints at the end of its run, holds five items, none of
+which is a row that this build has: the 64-column bank (review_U4), the loop breaks of an extracted
+reference (review_U5), restart after a supply interruption, a brown-out and a trim write
+(review_E1_E3), and the configurations of the drawn reference and the assembled macro, whose locked
+limits files are copied but not yet included (sb_ref_config, macro_config).
 
 ## Sign-off and tools
 
@@ -169,13 +183,17 @@ make flow         # the kit's OpenROAD flow on the register, with its slack and 
 
 `.ci/run` builds the Python environment and the model, checks the generated DAC netlist against its
 script, draws both blocks, runs `make test` and `make rules`, and then `signoff run` on each
-configuration in `signoff/`. One bench at one corner runs with, for example, `make bank
-CORNER=ss_1v08_m20c`. Runs too long for CI are make targets: `make crossings` (the trim rows at
-fifteen MOS and rppd corners, and every block at the crossings of supply and temperature, recorded in
-"Corner crossings" in doc/), `make refrange` (the reference at every setting and corner pair) and
-`make drift` (the bank mean over temperature and supply after the trim at 27 C, in the datasheet).
-`build/venv/bin/python doc/plots.py RUN DRIFT NAME` redraws the datasheet's plots and figure tables
-from the records of a sign-off run.
+configuration in `signoff/`. The drawn blocks' configurations (sb_core, sb_dac) take a few minutes and
+start beside the macro's with one core each, while the macro's keeps every core. The log prints each
+configuration's wall time. One bench at one corner runs with, for example, `make bank
+CORNER=ss_1v08_m20c` (also `make supply` and `make linenoise`). Runs too long for CI are make
+targets: `make crossings` (the trim rows at fifteen MOS and rppd corners, and every block at the
+crossings of supply and temperature, recorded in "Corner crossings" in doc/), `make refrange` (the
+reference at every setting and corner pair), `make drift` (the bank mean over temperature and supply
+after the trim at 27 C, in the datasheet) and `make rail` (the schematic bank on the drawn vss rail's
+computed resistance, in "Drawn core" in doc/). `build/venv/bin/python doc/plots.py RUN DRIFT NAME
+BEFORE BEFORE_NAME` redraws the datasheet's plots and figure tables from the records of a sign-off
+run, with the supply and noise curves of an earlier run (BEFORE) beside them.
 
 ## Layout of the repository
 
@@ -186,7 +204,7 @@ from the records of a sign-off run.
 | rtl/ | the trim register |
 | flow/ | the ORFS design configuration of the trim register |
 | layout/ | the KLayout scripts that draw sb_core and sb_dac, and the one that draws their pictures |
-| benches/ | ngspice decks, the trim search sourced by the bank and rout decks, the post-processing entry point, and the command benches (trim, refloop, model, logic, register, flow, drift) |
+| benches/ | ngspice decks, the trim search sourced by the bank and rout decks, the post-processing entry point, and the command benches (trim, refloop, bufloop, model, logic, register, flow, drift) |
 | measure/ | the measurements (settling, start-up, spread, loop gain, trim routine, netlist probes, capacitance, kit rules, model fit, register readings) |
 | tests/ | pytest tests of the measurements and of the sink's Rout and Gm expressions, the register's Icarus reset test in tests/rtl/, planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits, the open list, and the crossing configurations that CI does not run |
