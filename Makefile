@@ -132,6 +132,6 @@ crossings: venv layout
 	  'signoff sim signoff/crossings/$$0.toml $$1 --corner $$2 -j 1 $$3 $$4 --out build/crossings/$$1_$$2 \
 	   > build/crossings/$$1_$$2.log 2>&1 || echo "$$1 $$2: exit $$?" >> build/crossings/$$1_$$2.log' \
 	  < build/crossings/jobs
-	while read -r config bench corner rest; do cat build/crossings/$${bench}_$$corner.log; done \
+	while read -r config bench corner rest; do cat build/crossings/$${bench}_$$corner.log || exit 1; done \
 	  < build/crossings/jobs > build/crossings/crossings.log
 	grep -v "^Not a sign-off" build/crossings/crossings.log
