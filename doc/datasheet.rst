@@ -190,15 +190,15 @@ own temperature and supply with that code and setting.
      - 88.5 deg
      - ff_rwcs_27c
      - extracted core and DAC, sb_ref schematic
-   * - startup, 1 us and 1 ms ramps
+   * - startup, 1 us and 1 ms ramps to 1.2 V
      - at most 5 us
      - 2.62 us (0 on the 1 ms ramp)
-     - ss_1v08_m20c
+     - ss MOS, wcs passives, -20 C, ramp to 1.2 V
      - extracted core and DAC, sb_ref schematic
-   * - startup_mismatch (own), 1 us ramp
+   * - startup_mismatch (own), 1 us ramp to 1.2 V
      - at most 5 us
      - 2.96 us
-     - ss_1v08_m20c, 10 samples at each of tt, ss, ff
+     - ss MOS, wcs passives, -20 C, ramp to 1.2 V; 10 samples at each of tt, ss, ff
      - extracted core and DAC, sb_ref schematic
    * - power
      - at most 250 uA

@@ -122,8 +122,8 @@ datasheet (doc/datasheet.rst) gives every row at every corner.
 | ref_loops_pm | at least 45 deg | 57.3 deg (Vgs loop, setting 0) | ss_1v08_m20c | schematic of sb_ref |
 | dac_loop_pm | at least 45 deg | 68.6 deg (setting 7) | ff_1v32_85c | extracted core and DAC |
 | buffer_loop_pm (own): the replica filter's precharge buffer | at least 45 deg | 88.5 deg | ff_rwcs_27c | extracted core and DAC |
-| startup, 1 us and 1 ms ramps | at most 5 us | 2.62 us (0 on the 1 ms ramp) | ss_1v08_m20c | extracted core and DAC |
-| startup_mismatch (own), 1 us ramp | at most 5 us | 2.96 us | ss_1v08_m20c, ten samples at each corner | extracted core and DAC |
+| startup, 1 us and 1 ms ramps to 1.2 V | at most 5 us | 2.62 us (0 on the 1 ms ramp) | ss MOS, wcs passives, -20 C, ramp to 1.2 V | extracted core and DAC |
+| startup_mismatch (own), 1 us ramp to 1.2 V | at most 5 us | 2.96 us | ss MOS, wcs passives, -20 C, ramp to 1.2 V; ten samples at each of tt, ss_1v08_m20c and ff_1v32_85c | extracted core and DAC |
 | power | at most 250 uA | 219.7 uA | tt | extracted core and DAC |
 | supply_rejection (own): worst sink current per volt of vdd, 1 kHz to 10 MHz | at most 20 %/V | 7.30 %/V (7.03 to 7.20 elsewhere), near 5 MHz | ss_1v08_m20c | extracted core and DAC |
 | line_noise (own): gate line, 10 kHz to 10 MHz | at most 50 uV rms | 37.3 uV (28.1 to 32.9 elsewhere) | ff_1v32_85c | extracted core and DAC |
