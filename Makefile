@@ -7,7 +7,7 @@ CONFIG := signoff/screenbias.toml
 CORNER ?= tt
 SIM := PATH=$(abspath build/venv/bin):$$PATH signoff sim $(CONFIG)
 
-.PHONY: all venv model flow logic register cells layout picture rules crossings refrange test signoff core dacarray typical pending sink ref refloop dac dacloop ota bank match rout loop startup power supply linenoise trim drift rail corerout
+.PHONY: all venv model flow logic register cells layout picture rules crossings refrange test signoff core dacarray typical pending sink ref refloop dac dacloop ota bank match rout loop startup startupword power supply linenoise trim drift rail corerout
 
 all: test signoff
 
@@ -64,7 +64,7 @@ dacarray: venv layout
 
 # the macro at the typical corner, with every figure it prints
 typical: venv layout
-	for bench in bank match rout loop dacloop power startup supply linenoise; do $(SIM) $$bench --corner tt || exit 1; done
+	for bench in bank match rout loop dacloop power startup startupword supply linenoise; do $(SIM) $$bench --corner tt || exit 1; done
 	$(SIM) trim --corner tt --samples 2
 
 pending:
@@ -85,6 +85,9 @@ bank match rout loop dacloop power supply linenoise: venv layout
 	$(SIM) $@ --corner $(CORNER)
 startup: venv layout
 	$(SIM) startup --corner $(CORNER)
+# the tester's word and range setting 0, each held and written during power-up (four runs)
+startupword: venv layout
+	$(SIM) startupword --corner $(CORNER)
 trim: venv layout
 	$(SIM) trim --corner $(CORNER) --samples 2
 # Outside CI: bank mean over -20 to 85 C at 1.08, 1.2 and 1.32 V after the tester's trim at 27 C and
@@ -105,15 +108,16 @@ register: venv layout
 corerout: venv layout
 	PATH=$(abspath build/venv/bin):$$PATH signoff sim signoff/sb_core.toml corerout --corner $(CORNER)
 
-# Outside CI: the trim rows at all fifteen MOS and rppd corners (27 C, 1.2 V, three samples each),
-# then each block's shortest bench where temperature and supply cross. The runs share CROSS_JOBS
+# Outside CI: the trim rows and the start-up with the tester's word at all fifteen MOS and rppd
+# corners (27 C, 1.2 V, three trim samples each), then each block's shortest bench where
+# temperature and supply cross. The runs share CROSS_JOBS
 # cores, one each, the trim searches first. Every printed line, misses included, lands in
 # build/crossings/crossings.log in the order of the list.
 CROSS := PATH=$(abspath build/venv/bin):$$PATH signoff sim
 CROSS_JOBS ?= 8
 MOS_RPPD := $(foreach mos,tt ss ff sf fs,$(foreach res,typ bcs wcs,x_$(mos)_r$(res)))
 TEMP_SUPPLY := x_ss_1v32_m20c x_ff_1v08_85c
-CROSS_BENCHES := refblock refloop sinkblock dacblock otablock match power loop rout bank startup supply linenoise bufloop
+CROSS_BENCHES := refblock refloop sinkblock dacblock otablock match power loop rout bank startup startupword supply linenoise bufloop
 
 # the reference alone at the fifteen MOS and rppd corners, for the range code (about 6 minutes)
 refrange: venv
@@ -124,6 +128,7 @@ refrange: venv
 crossings: venv layout
 	mkdir -p build/crossings
 	{ for corner in $(MOS_RPPD); do echo "crossings trim $$corner --samples 3"; done; \
+	  for corner in $(MOS_RPPD); do echo "crossings startupword $$corner"; done; \
 	  for corner in $(TEMP_SUPPLY); do \
 	    for bench in $(CROSS_BENCHES); do echo "crossings $$bench $$corner"; done; \
 	    echo "sb_core corerout $$corner"; \

@@ -12,6 +12,7 @@ from measure.capacitance import capacitors, net_totals  # noqa: E402
 from measure.loop import loop_gain, phase_margin, worst_margin  # noqa: E402
 from measure.noise import integrate, resistor_ratio  # noqa: E402
 from measure.records import RecordError, columns_like, read_table  # noqa: E402
+from measure.register import BITS, CODE_BITS, RESET_VALUE, pin_word, split  # noqa: E402
 from measure.settle import recovery  # noqa: E402
 from measure.spread import CURRENT_WINDOW, matching, output_resistance  # noqa: E402
 from measure.startup import startup  # noqa: E402
@@ -143,6 +144,46 @@ def start(folder):
     return startup(table["time"], table["v(vdd)"], sinks(table), reference)
 
 
+# benches/startupword.sp: the ramp ends at 1 us and the tester's write comes at 1.3 us
+BEFORE_WRITE = 1.2e-6
+WORD_PINS = [f"v(dt{bit})" for bit in range(CODE_BITS)] + [f"v(dr{bit})" for bit in range(BITS - CODE_BITS)]
+
+
+def case_parameter(name):
+    """A parameter of the run's case, as signoff sets it for the post script."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        raise RecordError(f"SIGNOFF_{name.upper()} is not set, so the case of this run is unknown")
+    try:
+        return int(float(text))
+    except ValueError as error:
+        raise RecordError(f"SIGNOFF_{name.upper()} is {text!r}, not a number") from error
+
+
+def startupword(folder):
+    table = read_table(folder / "startupword.txt")
+    live = read_table(folder / "startupword_op.txt")
+    written, setting = case_parameter("written"), case_parameter("setting")
+
+    # the word on the pins before the write and at the end, read from the record itself
+    time, supply = table["time"], table["v(vdd)"]
+    if time[-1] <= BEFORE_WRITE:
+        raise RecordError("the run ends before the write")
+    before = pin_word([np.interp(BEFORE_WRITE, time, table[pin]) for pin in WORD_PINS], supply[-1])
+    final = pin_word([table[pin][-1] for pin in WORD_PINS], supply[-1])
+    expected = RESET_VALUE if written else final
+    if before != expected:
+        raise RecordError(f"the pins carry word {before} before the write, not {expected}")
+    code, chosen = split(final)
+    if setting >= 0 and chosen != setting:
+        raise RecordError(f"the pins end at setting {chosen}, not the case's {setting}")
+
+    reference = [values[0] for _, values in sinks(live)]
+    result = startup(time, supply, sinks(table), reference, final_from="live")
+    result.update({"word_code": code, "word_setting": chosen})
+    return result
+
+
 def corerout(folder):
     figures = rout(folder, "corerout.txt")
 
@@ -168,6 +209,7 @@ BENCHES = {
     "loop": loop,
     "dacloop": dacloop,
     "startup": start,
+    "startupword": startupword,
     "supply": supply,
     "linenoise": linenoise,
 }

@@ -38,6 +38,27 @@ def word(code, setting):
     return setting << CODE_BITS | code
 
 
+# a pin within this share of the supply from vss or vdd reads as 0 or 1
+PIN_MARGIN = 0.1
+
+
+def pin_word(levels, supply):
+    """Register word that the pin voltages t0 .. t5, r0 .. r2 (in that order) carry at one moment."""
+    if len(levels) != BITS:
+        raise RecordError(f"{len(levels)} pin levels, not {BITS}")
+    if not supply > 0:
+        raise RecordError(f"the supply is {supply} V")
+    value = 0
+    for bit, level in enumerate(levels):
+        if abs(level) <= PIN_MARGIN * supply:
+            continue
+        if abs(level - supply) <= PIN_MARGIN * supply:
+            value |= 1 << bit
+            continue
+        raise RecordError(f"pin {bit} sits at {level:.3f} V, neither vss nor the {supply:.3f} V supply")
+    return value
+
+
 def expected_states(steps):
     """Register word after each step, or None before the first reset. A reset wins over any clock in its cycle."""
     state = None
