@@ -663,13 +663,23 @@ for y in (NBIAS_Y + 0.8, NBIAS_Y - 0.8):
 
 # channel between the loads and the buffer
 strip = Channel({"vdd": -41.2, "pre": -42.0, "byp": -42.8, "pre2": -43.6, "preb": -44.4, "gin": -44.4,
-                 "ld": -45.2, "bo": -46.0, "pg": -46.0})
+                 "ld": -45.2, "bo": -46.0, "pg": -46.0, "live_n": -46.8})
 for net, x, y in switch_gates:
     strip.stub(net, x, y)
 strip.stub("gin", xi.stripe(1), GIN_Y)
 strip.stub("bo", xo.stripe(0), BO_BAR)
 for riser in load_risers:
     strip.stub("ld", riser, straps[0])
+
+# replica-live copy beside the vss link, its gate on the rep line above it and its drain down to
+# the channel, so that only live_n runs to the timer logic
+xlv = Mos("nmos", 0.5, 5, 1, 177.2, -8.0)
+hwire("Metal1", 176.5, xlv.stripe(0), -7.75)
+copy_gate_y = xlv.strap("top")
+gate_contact(180.0, copy_gate_y)
+vwire("Metal2", 180.0, copy_gate_y, REP_Y)
+via(xlv.stripe(1), -7.75, "Metal1", "Metal2")
+strip.stub("live_n", xlv.stripe(1), -7.75)
 
 # buffer well
 BUF_TOP = -49.6
@@ -755,11 +765,12 @@ strip.reach("vdd", ENTRY_X + 1.0)
 # bottom plate, and the PMOS row and its vdd rail are kept to the lower edge, away from flt.
 LOGIC_TRACKS = {"nbias": -179.2, "vss": -180.0, "hold2": -180.8, "pre": -181.6, "preb": -182.4, "hold1": -183.2,
                 "pre2": -184.0, "slow": -184.8, "byp": -185.6, "en": -186.4, "enb": -187.2, "dsrc": -188.0,
-                "hsrc": -188.8, "nb": -189.6, "nser": -190.4, "bsrc": -191.2}
+                "hsrc": -188.8, "nb": -189.6, "nser": -190.4, "bsrc": -191.2, "live_n": -192.0, "lthr": -192.8,
+                "live": -193.6, "t1src": -194.4}
 logic = Channel(LOGIC_TRACKS)
-N_TOP, P_TOP = -175.4, -192.6
-LOGIC_VSS, LOGIC_VDD = -174.0, -196.0
-GATES = [("nmos", 1, 8, "hold1", "nbias", "vss"), ("nmos", 2, 0.5, "slow", "hold1", "vss"),
+N_TOP, P_TOP = -175.4, -195.8
+LOGIC_VSS, LOGIC_VDD = -174.0, -199.2
+GATES = [("nmos", 1, 8, "t1src", "nbias", "vss"), ("nmos", 2, 0.5, "slow", "hold1", "vss"),
          ("pmos", 0.5, 8, "slow", "vss", "vdd"), ("pmos", 2, 0.5, "pre", "slow", "vdd"),
          ("nmos", 1, 0.5, "pre", "slow", "vss"), ("pmos", 2, 0.5, "preb", "pre", "vdd"),
          ("nmos", 1, 0.5, "preb", "pre", "vss"), ("pmos", 2, 0.5, "pre2", "preb", "vdd"),
@@ -770,7 +781,10 @@ GATES = [("nmos", 1, 8, "hold1", "nbias", "vss"), ("nmos", 2, 0.5, "slow", "hold
          ("pmos", 1, 0.5, "nb", "en", "vdd"), ("pmos", 1, 0.5, "nb", "hold2", "vdd"),
          ("nmos", 1, 0.5, "nb", "en", "nser"), ("nmos", 1, 1, "nser", "hold2", "vss"),
          ("pmos", 0.5, 2, "byp", "nb", "vdd"), ("nmos", 1, 0.5, "byp", "nb", "bsrc"),
-         ("nmos", 1, 8, "bsrc", "nbias", "vss")]
+         ("nmos", 1, 8, "bsrc", "nbias", "vss"), ("nmos", 1, 0.5, "hold1", "live", "t1src"),
+         ("nmos", 1, 4, "lthr", "nbias", "vss"), ("pmos", 1, 2, "lthr", "lthr", "vdd"),
+         ("pmos", 1, 2, "live_n", "lthr", "vdd"), ("pmos", 1, 0.5, "live", "live_n", "vdd"),
+         ("nmos", 1, 0.5, "live", "live_n", "vss")]
 x = 12.0
 for kind, width, length, drain, gate, source in GATES:
     row_top = N_TOP if kind == "nmos" else P_TOP
@@ -805,7 +819,7 @@ rect("Metal1", 2.2, LOGIC_VDD - 0.47, TIMER_X - 1.1, LOGIC_VDD + 0.47)
 # timer capacitors, xct2 and xct1 on a vdd plate and xcg and xcd on a vss plate
 TIMER_BOTTOM = -204.6
 # 1.6 um apart, for the TopMetal1 space (TM1.b), and 15 um clear of Cc's top plate
-timers = [("hold2", 22, TIMER_X), ("hold1", 19, TIMER_X + 23.6), ("byp", 17, TIMER_X + 44.8),
+timers = [("hold2", 22, TIMER_X), ("hold1", 14, TIMER_X + 23.6), ("byp", 17, TIMER_X + 44.8),
           ("enb", 6, TIMER_X + 63.4)]
 plates = {net: TIMER_BOTTOM + size + 0.6 for net, size, _ in timers}
 for net, size, left in timers:
@@ -841,7 +855,7 @@ vwire("Metal2", 3.2, strip.tracks["vdd"], LOGIC_VDD, 0.6)
 via(3.2, strip.tracks["vdd"], "Metal2", "Metal3")
 via(3.2, LOGIC_VDD, "Metal1", "Metal2")
 strip.reach("vdd", 3.2)
-for k, net in enumerate(("pre", "byp", "pre2", "preb")):
+for k, net in enumerate(("pre", "byp", "pre2", "preb", "live_n")):
     column = 4.4 + k
     vwire("Metal2", column, strip.tracks[net], LOGIC_TRACKS[net])
     for channel in (strip, logic):
