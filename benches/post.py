@@ -144,7 +144,9 @@ def start(folder):
     return startup(table["time"], table["v(vdd)"], sinks(table), reference)
 
 
-# benches/startupword.sp: the ramp ends at 1 us and the tester's write comes at 1.3 us
+# benches/startupword.sp: the ramp ends at 1 us and the tester's write comes at 1.3 us. Its record
+# startupword_0.txt holds the power-up with the word held on the pins, and startupword_1.txt the one
+# with the word written over the reset word.
 BEFORE_WRITE = 1.2e-6
 WORD_PINS = [f"v(dt{bit})" for bit in range(CODE_BITS)] + [f"v(dr{bit})" for bit in range(BITS - CODE_BITS)]
 
@@ -160,28 +162,35 @@ def case_parameter(name):
         raise RecordError(f"SIGNOFF_{name.upper()} is {text!r}, not a number") from error
 
 
-def startupword(folder):
-    table = read_table(folder / "startupword.txt")
-    live = read_table(folder / "startupword_op.txt")
-    written, setting = case_parameter("written"), case_parameter("setting")
+def power_up(folder, written, reference):
+    """Settling of one power-up record, and the word that its pins carry at the end."""
+    table = read_table(folder / f"startupword_{written}.txt")
 
     # the word on the pins before the write and at the end, read from the record itself
     time, supply = table["time"], table["v(vdd)"]
     if time[-1] <= BEFORE_WRITE:
-        raise RecordError("the run ends before the write")
+        raise RecordError(f"startupword_{written}.txt ends before the write")
     before = pin_word([np.interp(BEFORE_WRITE, time, table[pin]) for pin in WORD_PINS], supply[-1])
     final = pin_word([table[pin][-1] for pin in WORD_PINS], supply[-1])
     expected = RESET_VALUE if written else final
     if before != expected:
-        raise RecordError(f"the pins carry word {before} before the write, not {expected}")
-    code, chosen = split(final)
+        raise RecordError(f"startupword_{written}.txt: the pins carry word {before} before the write, not {expected}")
+    return startup(time, supply, sinks(table), reference, final_from="live"), final
+
+
+def startupword(folder):
+    setting = case_parameter("setting")
+    reference = [values[0] for _, values in sinks(read_table(folder / "startupword_op.txt"))]
+    held, held_word = power_up(folder, 0, reference)
+    written, written_word = power_up(folder, 1, reference)
+    if held_word != written_word:
+        raise RecordError(f"the held run ends at word {held_word} and the written one at {written_word}")
+    code, chosen = split(held_word)
     if setting >= 0 and chosen != setting:
         raise RecordError(f"the pins end at setting {chosen}, not the case's {setting}")
-
-    reference = [values[0] for _, values in sinks(live)]
-    result = startup(time, supply, sinks(table), reference, final_from="live")
-    result.update({"word_code": code, "word_setting": chosen})
-    return result
+    return {"settle_us": held["settle_us"], "refused_sinks": held["refused_sinks"],
+            "written_settle_us": written["settle_us"], "written_refused_sinks": written["refused_sinks"],
+            "word_code": code, "word_setting": chosen}
 
 
 def corerout(folder):

@@ -1,12 +1,10 @@
-* startupword: 1 us power-up with the tester's trim word, held on the pins or written during power-up
+* startupword: 1 us power-ups with the tester's trim word, held on the pins and written during power-up
 
 .include cells/screenbias.spice
 .include benches/bias_guess.sp
 
-* written = 0 holds the word from the start; 1 holds the reset word and writes the tester's at twrite.
 * setting = -1 takes the tester's range setting, 0 to 7 holds that one and trims the code in it.
 .param twrite=1.3u tedge=2n tend={ramp + 12u}
-.csparam word_written={written}
 .csparam word_setting={setting}
 .csparam ramp_time={ramp}
 .csparam write_time={twrite}
@@ -102,8 +100,6 @@ let corner_temp = @rt0[temp]
 set corner_temp = "$&corner_temp"
 let corner_vdd = v(vdd)
 set corner_vdd = "$&corner_vdd"
-let flag = word_written
-set written = "$&flag"
 let fixed = word_setting
 if fixed ge 0
   set fixed_range = "$&fixed"
@@ -143,23 +139,28 @@ set wr_singlescale
 set wr_vecnames
 wrdata startupword_op.txt i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8) i(vm9) i(vm10) i(vm11) i(vm12) i(vm13) i(vm14) i(vm15)
 
-* pin waveforms: each pin follows the supply at its reset bit (written) or its word bit (held), and
-* takes its word bit at twrite with a 2 ns edge. alter takes the list from set variables, because
-* a vector reference inside the list was dropped without a message.
-let word = $trim_code + 64 * $trim_range
-let reset = 32 + 64 * 4
-let weight = 1
-foreach pin vt0 vt1 vt2 vt3 vt4 vt5 vr0 vr1 vr2
-  let after = $corner_vdd * (floor(word / weight) - 2 * floor(word / (2 * weight)))
-  let before = $corner_vdd * (floor(reset / weight) - 2 * floor(reset / (2 * weight)))
-  let before = $written * before + (1 - $written) * after
-  set level1 = "$&before"
-  set level2 = "$&after"
-  alter $pin pwl = [ 0 0 $time1 $level1 $time2 $level1 $time3 $level2 $time4 $level2 ]
-  let weight = 2 * weight
+* Two power-ups of the same part: the word held on the pins from the start, then written over the
+* reset word at twrite with a 2 ns edge. Each pin follows the supply. alter takes the pwl list from
+* set variables, because a vector reference inside the list was dropped without a message.
+foreach written 0 1
+  let word = $trim_code + 64 * $trim_range
+  let reset = 32 + 64 * 4
+  let weight = 1
+  foreach pin vt0 vt1 vt2 vt3 vt4 vt5 vr0 vr1 vr2
+    let after = $corner_vdd * (floor(word / weight) - 2 * floor(word / (2 * weight)))
+    let before = $corner_vdd * (floor(reset / weight) - 2 * floor(reset / (2 * weight)))
+    let before = $written * before + (1 - $written) * after
+    set level1 = "$&before"
+    set level2 = "$&after"
+    alter $pin pwl = [ 0 0 $time1 $level1 $time2 $level1 $time3 $level2 $time4 $level2 ]
+    let weight = 2 * weight
+  end
+  run
+  if $written eq 0
+    wrdata startupword_0.txt v(vdd) v(dt0) v(dt1) v(dt2) v(dt3) v(dt4) v(dt5) v(dr0) v(dr1) v(dr2) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8) i(vm9) i(vm10) i(vm11) i(vm12) i(vm13) i(vm14) i(vm15)
+  else
+    wrdata startupword_1.txt v(vdd) v(dt0) v(dt1) v(dt2) v(dt3) v(dt4) v(dt5) v(dr0) v(dr1) v(dr2) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8) i(vm9) i(vm10) i(vm11) i(vm12) i(vm13) i(vm14) i(vm15)
+  end
 end
-
-run
-wrdata startupword.txt v(vdd) v(dt0) v(dt1) v(dt2) v(dt3) v(dt4) v(dt5) v(dr0) v(dr1) v(dr2) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8) i(vm9) i(vm10) i(vm11) i(vm12) i(vm13) i(vm14) i(vm15)
 .endc
 .end

@@ -1,0 +1,80 @@
+Start-up at the low range settings
+==================================
+
+A part trimmed to range setting 1 missed the start-up row at ss_rbcs_27c (ss MOS, bcs rppd, 1.2 V,
+27 C), where the tester's routine picks code 28 in setting 1. The startup bench could not see it,
+because it powers up every corner at the reset word (code 32, setting 4). The startupword bench
+(see "Measurements", section "Start-up with the tester's word") now powers the macro up with the
+tester's word, held on the pins or written over the reset word during power-up, and with the code
+trimmed in setting 0. Before the fix it gave 7.35 us with the held word and 7.52 us at setting 0 on
+the drawn core (commit 2afacea, ``signoff sim signoff/screenbias.toml startupword --corner
+ss_rbcs_27c``).
+
+Cause
+-----
+
+We reran the held case with the filter's nodes recorded (a copy of that run's deck). Times below
+count from vdd reaching 1.08 V.
+
+Settings 0 to 3 switch the range capacitor (xc_range, 2.4 pF) onto the reference's drive node
+beside its own 1.35 pF, so the boost current slews drive three times more slowly and the Vgs loop
+settles with about a third of its bandwidth. At setting 1 drive came within 1 mV of its final value
+about 0.5 us later than at setting 4, and pbias, the DAC line and rep followed in turn. rep rose
+from 1.2 to 1.8 us after 1.08 V, against 0.7 to 1.3 us at setting 4.
+
+The precharge's first timer counted a fixed delay from nbias and ended the precharge at 1.91 us at
+either setting. The precharge buffer slews the filter capacitor at about 0.5 V/us, more slowly than
+rep rose (0.7 V/us), so flt lagged rep by up to 100 mV and was still 19 mV behind when the
+precharge ended. At setting 4 the same lag had shrunk to 1 mV by then. The bypass then joined rep
+to the filter capacitor and the two settled together with about 1.1 us, so flt was still 2 mV low
+when the release began at 4.6 us, and the rest left with the filter's 4.4 us pole. The sinks came
+within 1% of their operating-point current only at 7.35 us, against 2.11 us at setting 4.
+
+Fix
+---
+
+The first timer now waits for the replica. A 0.5/5 um NMOS with its gate on rep (W/L 0.1, a quarter
+of the sink stack's) pulls live_n low against a 0.31 uA PMOS source mirrored from nbias, and an
+inverter turns that into live. live enables hold1's discharge through a switch in series with the
+timer's current source, so the delay runs only once the DAC's current has reached the replica.
+The detector trips when the replica carries about 35 to 50% of its current (rep 45 to 75 mV below its
+final value in the runs above). The timer capacitor fell from 0.54 to 0.29 pF, so the precharge
+ends about 1.0 us after live at 27 C and 0.9 us at ff_1v32_85c, by which time rep has settled
+within about 1 mV at every corner we ran. With the reset word the precharge ends about when it did
+before (2.76 us at ss_1v08_m20c against 2.77 us), because there the timer used to start late
+anyway.
+
+During the supply ramp live follows vdd before nbias is up. That does no harm, because the timer's
+own current comes from nbias.
+
+The detector adds seven devices and about 0.6 uA. The copy sits beside the core's vss link right
+under the rep line, so only live_n runs to the timer row, on a track of its own in the strip
+channel and a line down the left edge.
+
+Attempts
+--------
+
+1. A quarter-size copy of the whole sink stack (4/2 um on two 2/10 um halves) with the same
+   threshold. On the schematic ss_rbcs_27c gave 2.49 us (held) and every case of the three rows
+   passed but setting 0 written at ff_1v32_85c (12.1 us, below).
+2. One 1/10 um device for the copy, the same W/L. The same 28 cases gave the same result, but the
+   schematic's startup run at ss_1v08_m20c on the 1 ms ramp stopped with a time step too small at
+   0.43 ms. The precharge ended there at about 0.52 V of supply. The same circuit with the old
+   timer capacitor, or without the enable, ran through, so we took it for a solver hazard of that
+   one timing rather than a fault of the circuit.
+3. The 0.5/5 um copy, drawn. Its gate adds less to rep, the schematic runs through on both ramps
+   at every corner, and the drawn core gives the figures in the datasheet.
+
+Still open
+----------
+
+Setting 0 written at 1.3 us still fails at ff_1v32_85c, with the sinks outside 1% when the run
+ends 12.1 us after 1.08 V, which is also what the circuit before the fix gave. At that corner the
+reset word's current reaches the replica about 0.4 us after 1.08 V, so the timer is already running
+when the write comes. The write switches the range capacitor onto the running reference, whose
+drive node falls by about 0.26 V (the capacitor's floating plate sat near drive's voltage and is
+pulled to vss) and recovers over about 1.5 us, and the precharge ends before rep has settled. A
+tester's word of setting 0 to 3 is only chosen where rppd is at its low corner, and there the
+replica goes live after the write, so the tester's word passes written at every corner. A write
+that restarts the filter's start-up sequence belongs to the trim-write work (E3 in the design
+review), and the row stays in the open list until then.
