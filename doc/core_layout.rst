@@ -82,12 +82,19 @@ below it one NWell holds the buffer's PMOS: the tail source xt1 with its diode x
 and xb2 side by side, and the pull-ups xt5, xgu and xpu. The tail enable xt3, its current source
 xt4 and the loads' discharge xt6 stand left of the well.
 
-The timers' logic is drawn under the filter capacitor, as one NMOS row on a vss rail, sixteen
+The timers' logic is drawn under the filter capacitor, as one NMOS row on a vss rail, twenty
 Metal3 tracks and one PMOS row on a vdd rail along the cell's lower edge. The vss rail is tied to
 the capacitor's bottom plate, and no vdd wire runs along the flt sheet. The timer MIMs stand right
 of the logic, xct2 and xct1 on one vdd plate and xcg and xcd on one vss plate, 15 um clear of Cc.
 pre, pre2, preb and byp reach the strip on Metal2 lines down the cell's left edge, beside the vdd
 line.
+
+The replica-live copy (xlv, 0.5/5 um) stands beside the vss link, right under the rep line, with its
+source on the link and its gate contact on a short Metal2 drop from rep. Only its drain, live_n,
+leaves, on the lowest strip track and a sixth line down the left edge to the timer row, where the
+threshold mirror, the inverter and the timer's enable switch sit at the right end of the row. rep
+carries 42.2 fF in the extraction of the CI run of commit 3d81d6b, against 40.4 fF before, and
+live_n couples 0.04 fF to rep.
 
 nbias comes from M5's gate bus. It runs on a Metal3 line between two vss lines over the loads' vss
 bar, down the left edge on Metal2 over the vss line, and in the logic on a track beside a vss
@@ -281,9 +288,9 @@ between them on the extracted core.
 Results
 -------
 
-``signoff run -j 2 signoff/sb_core.toml`` gives zero DRC errors, an LVS match (135 devices after
-merging, 22 ports), the row core_rout and SIGNOFF PASS, and the planted fault column_pin_short is
-still caught by LVS. ``make rules`` finds no LU.b or wide-line spacing violation. The figures below
+``signoff run -j 2 signoff/sb_core.toml`` gives zero DRC errors, an LVS match (160 devices after
+merging and 22 ports in the CI run of commit 3d81d6b), the row core_rout and SIGNOFF PASS, and the
+planted fault column_pin_short is still caught by LVS. ``make rules`` finds no LU.b or wide-line spacing violation. The figures below
 are from runs of commit 4c093dc, all with the core extracted: corerout from that sign-off run (the
 core alone), and the others from ``signoff sim signoff/screenbias.toml BENCH --corner C`` (the whole
 macro, trimmed to 5.0 uA, with sb_dac extracted and sb_ref on its schematic). The startup runs add

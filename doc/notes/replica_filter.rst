@@ -103,26 +103,31 @@ The bypass works in three steps after vdd comes up.
    so that both drains of the pair sit at rep and the buffer has no systematic offset. Its 30 uA
    tail slews the 35 pF at about 0.8 V/us, so flt follows rep during the ramp. The bypass switch
    is open, so rep carries only its own load.
-2. Bypass. The first timer (hold1, 0.54 pF discharged by about 0.2 uA from nbias) ends the
-   precharge. The input and output switches open first, the buffer collapses one inverter later,
-   and about 0.3 us after that the bypass switch (xsw) joins rep to flt. The replica then removes
-   what is left of the buffer's offset and of the switching charge, with a time constant of
-   about 1.1 us (its 29 kohm against the 35 pF).
+2. Bypass. The first timer (hold1, 0.29 pF discharged by about 0.2 uA from nbias) ends the
+   precharge. It starts only once the replica is live, that is once a 0.5/5 um copy of the sink
+   with its gate on rep carries more than a 0.31 uA threshold mirrored from nbias, so the delay
+   counts from the DAC's current reaching the replica rather than from power-up (see "Start-up at
+   the low range settings" in doc/notes/). The input and output switches open first, the buffer
+   collapses one inverter later, and about 0.3 us after that the bypass switch (xsw) joins rep to
+   flt. The replica then removes what is left of the buffer's offset and of the switching charge,
+   with a time constant of about 1.1 us (its 29 kohm against the 35 pF).
 3. Release. The second timer (hold2, started by the bypass) ends the bypass. Its gate (byp) falls
    through a starved pull-down into 0.43 pF at about 0.5 V/us, so the switch opens over about
    2 us and most of its channel charge returns through the replica.
 
-The startup deck of ``signoff sim signoff/screenbias.toml startup --schematic --at ramp=1e-6``
-was rerun at each corner with the filter's nodes recorded. Times count from vdd reaching 1.08 V.
-The release runs from byp leaving 0.9 vdd to byp falling below 50 mV. The release step is the
-change of flt's distance from its operating point over the release, and the error after is that
-distance 0.3 us after the release.
+The startup deck of ``signoff sim signoff/screenbias.toml startup --at ramp=1e-6`` on the drawn
+core (circuit of commit 3d81d6b, reset word) was rerun at each corner with the filter's nodes
+recorded. Times count from vdd reaching 1.08 V. The replica is live at the last rising edge of live
+before the precharge ends. The release runs from byp leaving 0.9 vdd to byp falling below 50 mV.
+The release step is the change of flt's distance from its operating point over the release, and
+the error after is that distance 0.3 us after the release.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - settle_us
+     - replica live
      - precharge ends
      - bypass closes
      - release
@@ -130,74 +135,87 @@ distance 0.3 us after the release.
      - error after
    * - tt
      - 1.76
-     - 2.18 us
+     - 0.94 us
+     - 2.12 us
      - 2.49 us
-     - 4.87 to 7.09 us
-     - -0.031 mV
-     - -0.058 mV
+     - 4.93 to 7.51 us
+     - -0.020 mV
+     - -0.045 mV
    * - ss_1v08_m20c
      - 2.62
-     - 2.77 us
-     - 3.14 us
-     - 6.41 to 9.41 us
-     - -0.016 mV
-     - -0.047 mV
-   * - ff_1v32_85c
-     - 1.58
-     - 1.51 us
-     - 1.77 us
-     - 3.29 to 4.83 us
-     - -0.127 mV
-     - -0.082 mV
-   * - ss_rbcs_27c
-     - 2.19
-     - 1.89 us
-     - 2.18 us
-     - 4.27 to 6.25 us
-     - +0.041 mV
-     - -0.134 mV
-   * - ff_rwcs_27c
-     - 1.45
-     - 2.45 us
+     - 1.37 us
      - 2.79 us
-     - 5.40 to 7.84 us
-     - -0.054 mV
-     - -0.060 mV
+     - 3.24 us
+     - 6.58 to 10.04 us
+     - -0.010 mV
+     - -0.037 mV
+   * - ff_1v32_85c
+     - 2.03
+     - 0.50 us
+     - 1.39 us
+     - 1.68 us
+     - 3.26 to 5.08 us
+     - -0.313 mV
+     - +0.121 mV
+   * - ss_rbcs_27c
+     - 2.10
+     - 1.04 us
+     - 2.02 us
+     - 2.36 us
+     - 4.51 to 6.81 us
+     - +0.030 mV
+     - -0.096 mV
+   * - ff_rwcs_27c
+     - 1.48
+     - 0.80 us
+     - 2.17 us
+     - 2.58 us
+     - 5.26 to 8.10 us
+     - -0.037 mV
+     - -0.047 mV
    * - sf_rbcs_27c
-     - 1.61
-     - 1.83 us
-     - 2.11 us
-     - 4.14 to 6.08 us
-     - -0.016 mV
-     - -0.068 mV
+     - 1.63
+     - 0.78 us
+     - 1.78 us
+     - 2.10 us
+     - 4.18 to 6.46 us
+     - +0.000 mV
+     - -0.063 mV
    * - ff_rtyp_27c
-     - 1.29
-     - 2.20 us
-     - 2.52 us
-     - 4.87 to 7.07 us
-     - -0.053 mV
-     - -0.059 mV
+     - 1.34
+     - 0.72 us
+     - 1.97 us
+     - 2.34 us
+     - 4.76 to 7.32 us
+     - -0.036 mV
+     - -0.046 mV
 
 Without the filter the same bench gave 1.24, 2.06 and 1.15 us at tt, ss_1v08_m20c and
-ff_1v32_85c. The difference is the buffer's settling on 35 pF after rep has settled.
+ff_1v32_85c. The difference is the buffer's settling on 35 pF after rep has settled. At
+ff_1v32_85c rep overshoots by about 35 mV once the DAC comes up and is back only 1.3 us after
+1.08 V. The buffer follows it down slowly and leaves flt 2 mV high when the precharge ends, 0.9 us
+after the replica is live, and the bypass removes the rest. The corner settles in 2.03 us, against
+1.59 us with the old fixed delay.
 
-Ten mismatch samples at each of the three paired corners (``--samples 10``) give a settle_us of
-at most 1.87 us at tt, 3.32 us at ss_1v08_m20c and 1.98 us at ff_1v32_85c. Over those thirty
-samples the precharge ends between 1.43 and 2.96 us, the release ends by 10.2 us, the release
-step is at most 0.24 mV and the error after the release at most 0.13 mV, both at ff_1v32_85c.
-The largest steps at ff come from samples whose bypass had not yet removed all of the buffer's
-offset, so they move flt towards its final value.
+The ten mismatch samples at each of the three paired corners of the same run give a settle_us of at
+most 1.88 us at tt, 2.92 us at ss_1v08_m20c and 2.61 us at ff_1v32_85c. Over those thirty samples
+the precharge ends between 1.34 and 3.03 us, the release ends by 10.6 us, the release step is at
+most 0.46 mV and the error after the release at most 0.22 mV, both at ff_1v32_85c. The largest
+steps at ff come from samples whose bypass had not yet removed all of the precharge's error, so
+they move flt towards its final value.
 
 The release ends later than the 2.3 to 4.4 us that the design review suggests for a bypass
 (case U1), and at ss_1v08_m20c after 5 us. That does no harm here, because in every run the sinks
-are within 1% before the release begins, and the release moves flt by well under 0.3 mV.
+are within 1% before the release begins, and the release moves flt by well under 1% of current.
 
-On the 1 ms ramp every corner gives 0. The timers then run out while vdd is still between 0.25 and
-0.45 V, before the DAC is alive, and the filter simply tracks rep, whose slope is tiny by then.
+On the 1 ms ramp every corner gives 0. The copy then conducts more than the threshold, which the
+PMOS mirror cannot yet deliver, while vdd is between 0.26 and 0.58 V, so the precharge ends there,
+before the DAC is alive, and the filter simply tracks rep, whose slope is tiny by then.
 
 A start-up to 1.08 V instead of 1.2 V is in no row, but we ran it at ss_1v08_m20c
-(``--at vdd=1.08``). It settles in 3.91 us. The buffer's PMOS tail is short of headroom there and
-the bypass switch conducts weakly, so the replica does more of the work.
+(``--at vdd=1.08``, drawn core, circuit of commit 3d81d6b). It settles in 3.77 us. The buffer's
+PMOS tail is short of headroom there and the bypass switch conducts weakly, so the replica does more
+of the work.
 
 Design failures
 ---------------
@@ -241,10 +259,12 @@ switches now, and the buffer collapses only on pre2, one stage after both switch
 **Timer placement.** With the precharge ending at 3.4 us at ss_1v08_m20c, one mismatch sample
 settled only at 4.36 us. At ss -20 C 1% of current is less than 1 mV on the line (the sinks' Gm/I
 is about 11 per volt there), so the buffer's offset and the switching steps can leave the band,
-and the bypass then needs time before 5 us to bring flt back. The first timer is now shorter
+and the bypass then needs time before 5 us to bring flt back. The first timer was shortened
 (1.5 us at ff to 2.8 us at ss), and its detector trips near the NMOS threshold, so that the swing
 grows with temperature against the bias current. That cut the spread of the delay between ss
--20 C and ff 85 C from a factor 2.05 to 1.72. The worst ss sample now settles in 3.32 us.
+-20 C and ff 85 C from a factor 2.05 to 1.72, and the worst ss sample settled in 3.32 us. The
+timer now counts from the replica going live (see "Start-up at the low range settings"), and ends
+the precharge between 2.65 and 3.03 us at ss_1v08_m20c.
 
 **Solver stop.** One ss mismatch sample stopped with a time step too small where the bypass
 closed, on the fast edge of byp. byp now rises through a weak pull-up over tens of nanoseconds.

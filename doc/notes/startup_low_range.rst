@@ -6,9 +6,9 @@ A part trimmed to range setting 1 missed the start-up row at ss_rbcs_27c (ss MOS
 because it powers up every corner at the reset word (code 32, setting 4). The startupword bench
 (see "Measurements", section "Start-up with the tester's word") now powers the macro up with the
 tester's word, held on the pins or written over the reset word during power-up, and with the code
-trimmed in setting 0. Before the fix it gave 7.35 us with the held word and 7.52 us at setting 0 on
-the drawn core (commit 2afacea, ``signoff sim signoff/screenbias.toml startupword --corner
-ss_rbcs_27c``).
+trimmed in setting 0. Before the fix it gave 7.35 us with the tester's word held and 7.26 us with
+it written, and 7.68 and 6.19 us with code 37 in setting 0, on the drawn core (commit 2afacea,
+``signoff sim signoff/screenbias.toml startupword --corner ss_rbcs_27c``).
 
 Cause
 -----
@@ -16,19 +16,19 @@ Cause
 We reran the held case with the filter's nodes recorded (a copy of that run's deck). Times below
 count from vdd reaching 1.08 V.
 
-Settings 0 to 3 switch the range capacitor (xc_range, 2.4 pF) onto the reference's drive node
-beside its own 1.35 pF, so the boost current slews drive three times more slowly and the Vgs loop
+Settings 0 to 3 switch the range capacitor (xc_range, 2.4 pF) onto the reference's drive node beside
+its own 1.35 pF, so the boost current slews drive nearly three times more slowly and the Vgs loop
 settles with about a third of its bandwidth. At setting 1 drive came within 1 mV of its final value
 about 0.5 us later than at setting 4, and pbias, the DAC line and rep followed in turn. rep rose
 from 1.2 to 1.8 us after 1.08 V, against 0.7 to 1.3 us at setting 4.
 
 The precharge's first timer counted a fixed delay from nbias and ended the precharge at 1.91 us at
 either setting. The precharge buffer slews the filter capacitor at about 0.5 V/us, more slowly than
-rep rose (0.7 V/us), so flt lagged rep by up to 100 mV and was still 19 mV behind when the
-precharge ended. At setting 4 the same lag had shrunk to 1 mV by then. The bypass then joined rep
-to the filter capacitor and the two settled together with about 1.1 us, so flt was still 2 mV low
-when the release began at 4.6 us, and the rest left with the filter's 4.4 us pole. The sinks came
-within 1% of their operating-point current only at 7.35 us, against 2.11 us at setting 4.
+rep rose (0.7 V/us), so flt lagged rep by up to 100 mV and was still 19 mV behind when the precharge
+ended. At setting 4 the same lag had shrunk to 1 mV by then. The bypass then joined rep to the
+filter capacitor and the two settled together with about 1.1 us, so flt was still about 2.5 mV low
+4.5 us after 1.08 V, as the release began, and the rest left with the filter's 4.4 us pole. The
+sinks came within 1% of their operating-point current only at 7.35 us, against 2.11 us at setting 4.
 
 Fix
 ---
@@ -37,12 +37,12 @@ The first timer now waits for the replica. A 0.5/5 um NMOS with its gate on rep 
 of the sink stack's) pulls live_n low against a 0.31 uA PMOS source mirrored from nbias, and an
 inverter turns that into live. live enables hold1's discharge through a switch in series with the
 timer's current source, so the delay runs only once the DAC's current has reached the replica.
-The detector trips when the replica carries about 35 to 50% of its current (rep 45 to 75 mV below its
-final value in the runs above). The timer capacitor fell from 0.54 to 0.29 pF, so the precharge
-ends about 1.0 us after live at 27 C and 0.9 us at ff_1v32_85c, by which time rep has settled
-within about 1 mV at every corner we ran. With the reset word the precharge ends about when it did
-before (2.76 us at ss_1v08_m20c against 2.77 us), because there the timer used to start late
-anyway.
+In the schematic runs at ss_rbcs_27c, ff_1v32_85c and ss_1v08_m20c it tripped with rep 62, 46 and
+73 mV below its final value. The timer capacitor fell from 0.54 to 0.29 pF, so the precharge ends
+0.9 to 1.4 us after the replica is live (0.9 us at ff_1v32_85c, 1.4 us at ss_1v08_m20c and
+ff_rwcs_27c), by which time rep has come within a few millivolts of its final value in every run
+we looked at. With the reset word the precharge now ends between 1.39 and 2.79 us after 1.08 V,
+within 0.3 us of where the fixed delay put it (see "Replica filter and its start-up bypass").
 
 During the supply ramp live follows vdd before nbias is up. That does no harm, because the timer's
 own current comes from nbias.
@@ -50,6 +50,75 @@ own current comes from nbias.
 The detector adds seven devices and about 0.6 uA. The copy sits beside the core's vss link right
 under the rep line, so only live_n runs to the timer row, on a track of its own in the strip
 channel and a line down the left edge.
+
+Results
+-------
+
+``signoff sim signoff/screenbias.toml startupword`` at all seven corners, on the drawn core and DAC
+with sb_ref as its schematic (commit 26c0810), gives the figures below in us from 1.08 V. The
+tester's word and the code in setting 0 are what the bench's trim search found at 27 C and 1.2 V of
+each corner's process. CI runs setting 0 at ss_rbcs_27c, ss_1v08_m20c, ff_1v32_85c and ff_rtyp_27c
+only, and the other three corners were run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tester's word (code, setting)
+     - held
+     - written
+     - setting 0 code
+     - held
+     - written
+   * - tt
+     - 29, 4
+     - 1.76
+     - 1.76
+     - 63
+     - 2.20
+     - 2.30
+   * - ss_1v08_m20c
+     - 29, 4
+     - 2.63
+     - 2.63
+     - 63
+     - 3.26
+     - 3.62
+   * - ff_1v32_85c
+     - 29, 4
+     - 2.01
+     - 2.03
+     - 63
+     - 1.69
+     - 12.1 (open)
+   * - ss_rbcs_27c
+     - 28, 1
+     - 2.48
+     - 2.53
+     - 37
+     - 2.51
+     - 2.44
+   * - ff_rwcs_27c
+     - 31, 7
+     - 1.86
+     - 1.89
+     - 63
+     - 2.24
+     - 3.11
+   * - sf_rbcs_27c
+     - 34, 1
+     - 1.97
+     - 2.21
+     - 43
+     - 2.00
+     - 2.16
+   * - ff_rtyp_27c
+     - 35, 5
+     - 1.40
+     - 1.42
+     - 63
+     - 1.92
+     - 4.54
 
 Attempts
 --------
