@@ -26,13 +26,15 @@ def test_out_of_band_until_three_us_after_the_crossing():
     assert startup(time, supply, [("i0", current)], [5e-6])["settle_us"] == pytest.approx(3.0, abs=0.02)
 
 
+@pytest.mark.parametrize("final_from", ["tail", "live"])
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_sink_in_either_order(order):
+def test_worst_sink_in_either_order(order, final_from):
     time, supply = ramp()
     late = np.where(time < 0.9e-6 + 4e-6, 5.5e-6, 5e-6)
     early = np.where(time < 0.9e-6 + 1e-6, 4.5e-6, 5e-6)
     currents = [("late", late), ("early", early)][::order]
-    assert startup(time, supply, currents, [5e-6, 5e-6])["settle_us"] == pytest.approx(4.0, abs=0.02)
+    result = startup(time, supply, currents, [5e-6, 5e-6], final_from=final_from)
+    assert result["settle_us"] == pytest.approx(4.0, abs=0.02)
 
 
 def test_run_cut_off_before_ten_us_past_the_ramp_fails():
@@ -80,16 +82,6 @@ def test_live_final_counts_a_slow_tail_in_full():
     # the tail's own mean sits about 0.2% low, so the band about it is left earlier
     tail = startup(time, supply, [("i0", current)], [5e-6])
     assert tail["settle_us"] < live["settle_us"] - 0.5
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_live_final_takes_the_worst_sink_in_either_order(order):
-    time, supply = ramp()
-    late = np.where(time < 0.9e-6 + 4e-6, 4.5e-6, 5e-6)
-    early = np.where(time < 0.9e-6 + 2e-6, 5.5e-6, 5e-6)
-    currents = [("late", late), ("early", early)][::order]
-    result = startup(time, supply, currents, [5e-6, 5e-6], final_from="live")
-    assert result["settle_us"] == pytest.approx(4.0, abs=0.02)
 
 
 def test_live_final_refuses_a_run_that_ends_outside_the_band():
