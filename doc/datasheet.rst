@@ -91,8 +91,8 @@ Operating conditions
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 88e6644 (``.ci/run`` on a clean clone, 24 min 6 s on
-8 cores). The whole-macro benches simulate the extracted netlists of sb_core and sb_dac and the
+Every figure below comes from the CI run of commit 6861451 (``.ci/run`` on a clean clone, 30 min 14 s
+on 8 cores). The whole-macro benches simulate the extracted netlists of sb_core and sb_dac and the
 schematic of sb_ref. signoff labels these runs "met on the schematic", because sb_ref is not drawn.
 Current figures (recovery, rout, trim mean, model, register) are after trim, and the matching
 figures are before it. Each sampled row gives its worst value over the samples at that corner (ten
@@ -127,12 +127,12 @@ own temperature and supply with that code and setting.
      - extracted core and DAC, sb_ref schematic
    * - matching, before trim
      - at most 0.5%
-     - 0.245%
-     - tt, sample 5 of 10
+     - 0.263%
+     - tt, sample 7 of 10
      - extracted core and DAC, sb_ref schematic
    * - bank_mean_spread (own, stretch)
      - at most 0.4%
-     - 0.630%, missed
+     - 0.568%, missed
      - tt, 10 samples
      - extracted core and DAC, sb_ref schematic
    * - rout, after trim
@@ -142,12 +142,12 @@ own temperature and supply with that code and setting.
      - extracted core and DAC, sb_ref schematic
    * - trim_low
      - at most 3.75 uA
-     - 3.616 uA
+     - 3.607 uA
      - ss_1v08_m20c, 10 samples at each corner
      - extracted core and DAC, sb_ref schematic
    * - trim_high
      - at least 6.25 uA
-     - 6.591 uA
+     - 6.594 uA
      - tt
      - extracted core and DAC, sb_ref schematic
    * - trim_lsb
@@ -157,18 +157,18 @@ own temperature and supply with that code and setting.
      - extracted core and DAC, sb_ref schematic
    * - trim_monotonic
      - at least 0%
-     - 0.867%
+     - 0.864%
      - tt
      - extracted core and DAC, sb_ref schematic
    * - trim_mean, after trim
      - at most 1.5%
-     - 0.493%
-     - ss_1v08_m20c
+     - 0.450%
+     - ff_1v32_85c
      - extracted core and DAC, sb_ref schematic
    * - trim rows at the crossings (own)
      - as above
-     - 3.694 uA, 6.347 uA, 1.029%, 0.857%, 0.495%
-     - sf_rbcs, ff_rtyp, ff_rtyp, ff_rwcs, ss_rbcs; 3 samples each
+     - 3.680 uA, 6.370 uA, 1.040%, 0.854%, 0.473%
+     - ff_rtyp, sf_rbcs, ff_rtyp, ff_rwcs, ff_rwcs; 3 samples each
      - extracted core and DAC, sb_ref schematic
    * - phase_margin
      - at least 55 deg
@@ -197,18 +197,38 @@ own temperature and supply with that code and setting.
      - extracted core and DAC, sb_ref schematic
    * - startup_mismatch (own), 1 us ramp to 1.2 V
      - at most 5 us
-     - 2.96 us
+     - 2.92 us
      - ss MOS, wcs passives, -20 C, ramp to 1.2 V; 10 samples at each of tt, ss, ff
+     - extracted core and DAC, sb_ref schematic
+   * - startup_word (own), tester's word held, 1 us ramp to 1.2 V
+     - at most 5 us
+     - 2.63 us (code 29, setting 4)
+     - ss MOS, wcs passives, -20 C, ramp to 1.2 V
+     - extracted core and DAC, sb_ref schematic
+   * - startup_word_written (own), tester's word written at 1.3 us
+     - at most 5 us
+     - 2.63 us
+     - ss MOS, wcs passives, -20 C, ramp to 1.2 V
+     - extracted core and DAC, sb_ref schematic
+   * - startup_word_setting0 (own), code trimmed in setting 0, held
+     - at most 5 us
+     - 3.26 us (code 63)
+     - ss MOS, wcs passives, -20 C, ramp to 1.2 V; four corners
+     - extracted core and DAC, sb_ref schematic
+   * - startup_word_setting0_written (own), written at 1.3 us
+     - at most 5 us
+     - 12.1 us, missed (open list); 4.54 us at the other three corners
+     - ff_1v32_85c, ramp to 1.2 V; four corners
      - extracted core and DAC, sb_ref schematic
    * - power
      - at most 250 uA
-     - 219.7 uA
+     - 220.4 uA
      - tt
      - extracted core and DAC, sb_ref schematic
    * - supply_rejection (own)
      - at most 20 %/V
-     - 7.30 %/V near 5 MHz
-     - ss_1v08_m20c (7.03 to 7.20 elsewhere)
+     - 7.29 %/V near 5 MHz
+     - ss_1v08_m20c (7.01 to 7.16 elsewhere)
      - extracted core and DAC, sb_ref schematic
    * - line_noise (own)
      - at most 50 uV rms
@@ -242,12 +262,12 @@ own temperature and supply with that code and setting.
      - RTL in Icarus
    * - function_register (own)
      - at most 2.5%
-     - 0.283%
+     - 0.284%
      - tt
      - macro, register in Icarus
    * - register_recovery (own)
      - at most 150 ns
-     - 86.1 ns (code 40, setting 6)
+     - 86.2 ns (code 40, setting 6)
      - tt
      - macro, register in Icarus
    * - flow_setup
@@ -276,8 +296,10 @@ own temperature and supply with that code and setting.
      - ss_1v08_m20c (0.980 tt, 0.885 ff)
      - extracted sb_dac with sb_ref
 
-Every binding row is met at every corner it names, and ``signoff run`` ends in SIGNOFF PASS on all
-three configurations. The two stretch rows are missed. recovery_fast is limited by the falling edge,
+Every binding row is met at every corner it names. The project's own row
+startup_word_setting0_written is missed at ff_1v32_85c and stands in the open list, so ``signoff
+run`` ends in SIGNOFF OPEN on signoff/screenbias.toml and in SIGNOFF PASS on the two drawn blocks'
+configurations. The two stretch rows are missed. recovery_fast is limited by the falling edge,
 where the column slews for about 90 ns before it reaches 0.45 V, and after a trim at 27 C the current
 at a hot or cold corner differs from 5.0 uA by up to 10%, which stretches that slew.
 bank_mean_spread is the spread of the untrimmed bank mean between instances, which the tester's
@@ -285,14 +307,14 @@ trim removes, and which is set by the OTA's offset and the reference's matched a
 :doc:`notes/bank_mean_spread`).
 
 The matching row counts each bank around its own mean, which is the column-to-column pattern that a
-sensor sees: 0.245% at worst over ten instances. Pooled over all 160 sinks of the same ten instances
-around one mean, the sigma is 0.628% before trim, because each instance's own mean shift (0.630%
+sensor sees: 0.263% at worst over ten instances. Pooled over all 160 sinks of the same ten instances
+around one mean, the sigma is 0.574% before trim, because each instance's own mean shift (0.568%
 sigma between instances) dominates it. The tester's trim removes that shift for each part.
 
 After the trim at 27 C and 1.2 V the bank mean falls with temperature, from +5.4 to +6.8% at
 -20 C to -7.8 to -10.2% at 85 C over the three process corners and supplies, and the supply moves it
 by 0.53% at most between 1.08 and 1.32 V (table below the corner table, from ``make drift`` run on
-commit 9307dec, whose circuits and benches are those of 88e6644). This follows the Vgs/rppd current
+the circuits and benches of commit 6861451). This follows the Vgs/rppd current
 of the reference. No row of the specification bounds the absolute current over temperature, so the
 datasheet only states it. A part that needs 5.0 uA at another temperature can be trimmed there,
 since the register holds any code and setting.
@@ -315,9 +337,9 @@ linenoise bench integrates the gate line's noise from 10 kHz to 10 MHz.
      - ff_1v32_85c
      - limit
    * - worst sink current per volt of vdd (%/V)
-     - 7.05
-     - 7.30
-     - 7.20
+     - 7.02
+     - 7.29
+     - 7.16
      - 20
    * - frequency of that peak (MHz)
      - 5.0
@@ -325,14 +347,14 @@ linenoise bench integrates the gate line's noise from 10 kHz to 10 MHz.
      - 5.0
      -
    * - rep from vdd at that frequency (V/V)
-     - 0.135
      - 0.133
-     - 0.128
+     - 0.132
+     - 0.127
      -
    * - gate line from vdd at that frequency (V/V)
      - 0.0099
-     - 0.0098
-     - 0.0115
+     - 0.0091
+     - 0.0114
      -
    * - gate-line noise, 10 kHz to 10 MHz (uV rms)
      - 31.7
@@ -352,8 +374,16 @@ replica filter and the folded OTA (the same benches at commit 0f8c351, tt), the 
 631 %/V at 2.8 MHz, with the line following vdd by 0.89 V/V, and 208.5 uV rms.
 
 The replica filter holds the line for about 4.4 us after any change of rep. The register should
-therefore be written during power-up, while the filter is still bypassed, and a later write settles
-with the filter's time constant.
+therefore hold the tester's word when the supply comes up, or be written over its reset word early
+in the power-up, and a later write settles with the filter's time constant. The filter's start-up
+sequence counts from the moment the DAC's current reaches the replica. The tester's word, held on
+the pins or written 0.4 us after vdd reaches 1.08 V, settles within 2.63 us at every corner
+(startup_word, startup_word_written). A write into range settings 0 to 3 switches the reference's
+range capacitor in and disturbs the running reference for about 1.5 us. Code 63 in setting 0
+written 0.4 us after 1.08 V at ff_1v32_85c, where the reference is up by then, leaves the sinks
+outside 1% for more than 12 us (startup_word_setting0_written, in the open list). A word in
+settings 0 to 3 should therefore be on the pins from power-up, as in the held runs, which settle
+within 3.26 us at every corner where setting 0 was run.
 
 .. include:: datasheet_figures.rst
 

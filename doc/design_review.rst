@@ -235,6 +235,12 @@ E1 to Y5 is later work and stands in the open list.
      - Later work: sb_ref's three breaks come out as pin pairs of an assembly cell, joined in a top
        cell of straps. sb_ref is still a schematic, so ref_loops_pm still opens its loops in it.
      - Not yet run. The item stands in the open list.
+   * - U6
+     - Tester's word, setting 1, ss_rbcs_27c: the fixed precharge timer ends before rep settles,
+       7.35 us.
+     - high
+     - First timer starts once a replica copy conducts.
+     - CI of 6861451: tester's word 2.63 us at most; setting 0 written at ff_1v32_85c open.
    * - E1
      - vdd off for 2 us (0.5 us fall, 1 us rise): the OTA's bypass timer still holds about 0.8 V, so
        its output source waits for its 1 Mohm, 5 pF filter, and the columns are within 1% only 12.5

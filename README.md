@@ -55,7 +55,9 @@ The DAC current flows into a diode-connected replica sink in the middle of the b
 gate voltage passes a low-pass filter (124 kohm of rppd and 35 pF, a 4.4 us pole), so the noise of
 the DAC, the reference and the replica, and the supply that the DAC's drains couple onto the replica,
 do not reach the gate line. At start-up a buffer precharges the filter and a timed switch bypasses
-it, so the filter does not slow the start. A two-stage Miller OTA in unity gain copies the filtered
+it, so the filter does not slow the start. The precharge ends about a microsecond after the DAC's
+current reaches the replica, so a reference that settles late at a low range setting does not cut
+it short. A two-stage Miller OTA in unity gain copies the filtered
 voltage onto the gate line of the 16 sinks (about 23 pF). Its NMOS input pair folds into PMOS
 sources and an NMOS mirror, and its output driver is an NMOS, so above the loop bandwidth the Miller
 capacitor holds the line to vss and not to vdd. Whatever moves the line moves every column at once,
@@ -95,8 +97,8 @@ column voltage and the temperature, with its parameters taken from block benches
 
 ## Results
 
-Every figure below is from the CI run of commit 88e6644 (`.ci/run` on a clean clone with an empty HOME,
-24 min 6 s on 8 cores), with sb_core and sb_dac extracted from their layouts and sb_ref simulated as a
+Every figure below is from the CI run of commit 6861451 (`.ci/run` on a clean clone with an empty HOME,
+30 min 14 s on 8 cores), with sb_core and sb_dac extracted from their layouts and sb_ref simulated as a
 schematic, unless a row says otherwise. signoff labels these rows "met on the schematic", because
 sb_ref is not drawn yet. Current figures are after trim and mismatch figures before it. The corners
 are tt (1.2 V, 27 C), ss_1v08_m20c (ss MOS, wcs passives, 1.08 V, -20 C) and ff_1v32_85c (ff MOS,
@@ -109,36 +111,43 @@ datasheet (doc/datasheet.rst) gives every row at every corner.
 | function_tt: recovery at tt | at most 150 ns | 105.7 ns | tt | extracted core and DAC |
 | recovery | at most 150 ns | 108.5 ns (104.1 to 107.8 at the other six corners) | ss_1v08_m20c | extracted core and DAC |
 | recovery_fast (stretch) | at most 100 ns | 108.5 ns, missed at all seven corners | ss_1v08_m20c | extracted core and DAC |
-| matching, before trim | at most 0.5% | 0.245% (0.628% pooled over all 160 sinks) | tt, ten samples | extracted core and DAC |
-| bank_mean_spread (stretch, own) | at most 0.4% | 0.630%, missed | tt, ten samples | extracted core and DAC |
+| matching, before trim | at most 0.5% | 0.263% (0.574% pooled over all 160 sinks) | tt, ten samples | extracted core and DAC |
+| bank_mean_spread (stretch, own) | at most 0.4% | 0.568%, missed | tt, ten samples | extracted core and DAC |
 | rout | at most 5% | 1.75% | ss_1v08_m20c | extracted core and DAC |
-| trim_low | at most 3.75 uA | 3.616 uA | ss, ten samples at each corner | extracted core and DAC |
-| trim_high | at least 6.25 uA | 6.591 uA | tt | extracted core and DAC |
+| trim_low | at most 3.75 uA | 3.607 uA | ss, ten samples at each corner | extracted core and DAC |
+| trim_high | at least 6.25 uA | 6.594 uA | tt | extracted core and DAC |
 | trim_lsb | at most 1.2% | 1.086% | ss | extracted core and DAC |
-| trim_monotonic | at least 0% | 0.867% | tt | extracted core and DAC |
-| trim_mean, after trim | at most 1.5% | 0.493% | ss | extracted core and DAC |
-| trim rows at the four crossings (own, three samples each) | as above | 3.694 uA, 6.347 uA, 1.029%, 0.857%, 0.495% | sf with bcs, ff with typical rppd (twice), ff with wcs, ss with bcs | extracted core and DAC |
+| trim_monotonic | at least 0% | 0.864% | tt | extracted core and DAC |
+| trim_mean, after trim | at most 1.5% | 0.450% | ff | extracted core and DAC |
+| trim rows at the four crossings (own, three samples each) | as above | 3.680 uA, 6.370 uA, 1.040%, 0.854%, 0.473% | ff with typical rppd, sf with bcs, ff with typical rppd, ff with wcs (twice) | extracted core and DAC |
 | phase_margin | at least 55 deg | 69.6 deg | ff_1v32_85c | extracted core and DAC |
 | ref_loops_pm | at least 45 deg | 57.3 deg (Vgs loop, setting 0) | ss_1v08_m20c | schematic of sb_ref |
 | dac_loop_pm | at least 45 deg | 68.6 deg (setting 7) | ff_1v32_85c | extracted core and DAC |
 | buffer_loop_pm (own): the replica filter's precharge buffer | at least 45 deg | 88.5 deg | ff_rwcs_27c | extracted core and DAC |
 | startup, 1 us and 1 ms ramps to 1.2 V | at most 5 us | 2.62 us (0 on the 1 ms ramp) | ss MOS, wcs passives, -20 C, ramp to 1.2 V | extracted core and DAC |
-| startup_mismatch (own), 1 us ramp to 1.2 V | at most 5 us | 2.96 us | ss MOS, wcs passives, -20 C, ramp to 1.2 V; ten samples at each of tt, ss_1v08_m20c and ff_1v32_85c | extracted core and DAC |
-| power | at most 250 uA | 219.7 uA | tt | extracted core and DAC |
-| supply_rejection (own): worst sink current per volt of vdd, 1 kHz to 10 MHz | at most 20 %/V | 7.30 %/V (7.03 to 7.20 elsewhere), near 5 MHz | ss_1v08_m20c | extracted core and DAC |
+| startup_mismatch (own), 1 us ramp to 1.2 V | at most 5 us | 2.92 us | ss MOS, wcs passives, -20 C, ramp to 1.2 V; ten samples at each of tt, ss_1v08_m20c and ff_1v32_85c | extracted core and DAC |
+| startup_word (own): tester's word on the pins from power-up, 1 us ramp to 1.2 V | at most 5 us | 2.63 us (1.40 to 2.48 elsewhere; 2.48 us at ss_rbcs_27c, setting 1) | ss MOS, wcs passives, -20 C, ramp to 1.2 V | extracted core and DAC |
+| startup_word_written (own): tester's word written over the reset word at 1.3 us | at most 5 us | 2.63 us (2.53 us at ss_rbcs_27c) | ss MOS, wcs passives, -20 C, ramp to 1.2 V | extracted core and DAC |
+| startup_word_setting0 (own): code trimmed in setting 0, held | at most 5 us | 3.26 us | ss MOS, wcs passives, -20 C, ramp to 1.2 V; four corners | extracted core and DAC |
+| startup_word_setting0_written (own): setting 0 written at 1.3 us | at most 5 us | 12.1 us, missed and open (4.54 us at most at the other three corners) | ff_1v32_85c; four corners | extracted core and DAC |
+| power | at most 250 uA | 220.4 uA | tt | extracted core and DAC |
+| supply_rejection (own): worst sink current per volt of vdd, 1 kHz to 10 MHz | at most 20 %/V | 7.29 %/V (7.01 to 7.16 elsewhere), near 5 MHz | ss_1v08_m20c | extracted core and DAC |
 | line_noise (own): gate line, 10 kHz to 10 MHz | at most 50 uV rms | 37.3 uV (28.1 to 32.9 elsewhere) | ff_1v32_85c | extracted core and DAC |
 | ota_offset (own) | at most 0.34 mV sigma | 0.268 mV | tt, ten samples | schematic OTA in its block bench |
 | model | at most 2% | 0.515% (0.289% at tt) | ss_rbcs_27c | model against the macro |
 | logic_bench, logic_reset | 0 | 0 failures of 36 checks, 0 unknown outputs | tt | RTL with the model, Icarus |
-| function_register (own) | at most 2.5% | 0.283% (written code 40, setting 6) | tt | macro, register under d_cosim |
-| register_recovery (own) | at most 150 ns | 86.1 ns | tt | macro, register under d_cosim |
+| function_register (own) | at most 2.5% | 0.284% (written code 40, setting 6) | tt | macro, register under d_cosim |
+| register_recovery (own) | at most 150 ns | 86.2 ns | tt | macro, register under d_cosim |
 | flow_setup, flow_hold | at least 0 ns | 5.315 ns, 0.106 ns | slow and fast Liberty, 5% derate | routed register |
 | flow_route | 0 | 0 violations | | routed register |
 | core_rout (`signoff run signoff/sb_core.toml`) | at most 5% | 1.77% | ss_1v08_m20c | extracted core alone |
 | dac_lsb (`signoff run signoff/sb_dac.toml`) | at most 1.2% | 1.04% | ss_1v08_m20c | extracted DAC fed by sb_ref |
 
-All three configurations end in SIGNOFF PASS. The drawn core and DAC pass DRC with zero errors and
-LVS, and our own script finds no LU.b or wide-line spacing violation on either (`make rules`). The
+The drawn blocks' two configurations end in SIGNOFF PASS, and the macro's in SIGNOFF OPEN, because
+the own row startup_word_setting0_written is missed at ff_1v32_85c and stands in the open list: there
+the write of setting 0 comes after the DAC's current has reached the replica, and it disturbs the
+running reference (see "Start-up at the low range settings" in doc/notes/). The drawn core and DAC
+pass DRC with zero errors and LVS, and our own script finds no LU.b or wide-line spacing violation on either (`make rules`). The
 core's extracted wiring is 0.97 fF on each column and 603 fF on the gate line, of which 323 fF is the
 gate area of the sinks and the OTA's input pair that the extraction counts on the net. The sink's own
 devices add about 22 fF on each column, so the drain side is above the 10 fF budget of the plan, while
@@ -151,11 +160,12 @@ benches at both crossings of supply and temperature, supply_rejection and line_n
 "Corner crossings" in doc/). After the trim at 27 C the bank mean moves from about +6% at -20 C to
 about -9% at 85 C (`make drift`, in the datasheet); no row bounds it.
 
-The open list, `signoff/pending`, which CI prints at the end of its run, holds five items, none of
-which is a row that this build has: the 64-column bank (review_U4), the loop breaks of an extracted
-reference (review_U5), restart after a supply interruption, a brown-out and a trim write
-(review_E1_E3), and the configurations of the drawn reference and the assembled macro, whose locked
-limits files are copied but not yet included (sb_ref_config, macro_config).
+The open list, `signoff/pending`, which CI prints at the end of its run, holds six items: the
+64-column bank (review_U4), the loop breaks of an extracted reference (review_U5), restart after a
+supply interruption, a brown-out and a trim write (review_E1_E3), the configurations of the drawn
+reference and the assembled macro, whose locked limits files are copied but not yet included
+(sb_ref_config, macro_config), and the own row startup_word_setting0_written, the one row of this
+build that is missed.
 
 ## Sign-off and tools
 
@@ -184,9 +194,10 @@ make flow         # the kit's OpenROAD flow on the register, with its slack and 
 `.ci/run` builds the Python environment and the model, checks the generated DAC netlist against its
 script, draws both blocks, runs `make test` and `make rules`, and then `signoff run` on each
 configuration in `signoff/`. The drawn blocks' configurations (sb_core, sb_dac) take a few minutes and
-start beside the macro's with one core each, while the macro's keeps every core. The log prints each
+start beside the macro's with one core each at a low priority, while the macro's keeps every core. The log prints each
 configuration's wall time. One bench at one corner runs with, for example, `make bank
-CORNER=ss_1v08_m20c` (also `make supply` and `make linenoise`). Runs too long for CI are make
+CORNER=ss_1v08_m20c` (also `make supply`, `make linenoise` and `make startupword`, which runs the
+tester's word and setting 0 at that corner). Runs too long for CI are make
 targets: `make crossings` (the trim rows at fifteen MOS and rppd corners, and every block at the
 crossings of supply and temperature, recorded in "Corner crossings" in doc/), `make refrange` (the
 reference at every setting and corner pair), `make drift` (the bank mean over temperature and supply
