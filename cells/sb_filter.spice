@@ -73,9 +73,9 @@ xsw rep byp flt vss sg13_lv_nmos w=2u l=0.25u
 * replica-live detector
 * The reference and the DAC settle late at the low range settings, so the first timer must not run
 * until the DAC's current has reached the replica. A copy with a quarter of the sink stack's W/L,
-* its gate on rep, pulls live_n low once the replica carries about 1.2 uA, and only then does hold1
-* discharge. live also follows vdd during the ramp, before nbias is up, which does no harm because
-* the timer's own current comes from nbias.
+* its gate on rep, pulls live_n low once it carries more than the threshold, with rep some 45 to
+* 75 mV below its final value, and only then does hold1 discharge. live also follows vdd during the
+* ramp, before nbias is up, which does no harm because the timer's own current comes from nbias.
 * W/L 0.1 against the stack's 0.38, about 1.3 uA at 5 uA in the replica, and small, so that its
 * gate adds little to rep
 xlv live_n rep vss vss sg13_lv_nmos w=0.5u l=5u
@@ -93,12 +93,12 @@ xli_n live live_n vss vss sg13_lv_nmos w=1u l=0.5u
 * first timer, ends the precharge
 * 0.29 pF, so that the precharge ends about 1 us after the replica is live
 xct1 hold1 vdd cap_cmim w=14u l=14u
-* enable, minimum size
+* enable, logic size
 xlg hold1 live t1src vss sg13_lv_nmos w=1u l=0.5u
 * long and narrow for about 0.2 uA from nbias
 xmt1 t1src nbias vss vss sg13_lv_nmos w=1u l=8u
-* The detector trips near the NMOS threshold, so the swing and with it the delay grow with
-* temperature, against the bias current that grows too.
+* xn1 trips near the NMOS threshold, so the swing and with it the delay grow with temperature,
+* against the bias current that grows too.
 * weak pull-up, a few hundred nA at most while hold1 crosses
 xp1 slow vss vdd vdd sg13_lv_pmos w=0.5u l=8u
 * strong against xp1, so the trip point sits near Vt

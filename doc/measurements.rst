@@ -50,16 +50,17 @@ The startupword bench first trims the macro as the tester does, at 27 C and 1.2 
 process, or trims only the code where the run fixes the range setting (setting 0 in the rows
 startup_word_setting0 and startup_word_setting0_written). It then goes back to the corner's
 temperature, selects row B of the bank bench's pixel columns at 0.45 V, and records the operating
-point at 1.2 V with that word. The supply ramps to 1.2 V in 1 us, and every trim pin follows it
-through 1 kohm, either at the word from the start (written = 0) or at the reset word, code 32 in
-setting 4, until a write at 1.3 us with a 2 ns edge (written = 1).
+point at 1.2 V with that word. The part is then powered up twice, with the supply ramping to 1.2 V
+in 1 us and every trim pin following it through 1 kohm: once at the word from the start
+(settle_us), and once at the reset word, code 32 in setting 4, until a write at 1.3 us with a 2 ns
+edge (written_settle_us).
 
 The band is 1% about each sink's operating-point current rather than about the mean of its last
 microsecond, because the replica filter's 4.4 us pole can leave a slow tail that would drag that
 mean along with it. A run that ends outside the band is refused and counts as settling over the
 whole record. The post script also reads the word back from the recorded pin voltages, before the
-write and at the end, and fails unless they carry the reset word and the trimmed word (written) or
-the trimmed word twice (held), and the setting of the run.
+write and at the end, and fails unless they carry the trimmed word twice (held) or the reset word
+and then the trimmed word (written), the same word in both runs, and the setting of the run.
 
 Loop gain
 ---------
