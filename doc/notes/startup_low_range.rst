@@ -47,9 +47,9 @@ within 0.3 us of where the fixed delay put it (see "Replica filter and its start
 During the supply ramp live follows vdd before nbias is up. That does no harm, because the timer's
 own current comes from nbias.
 
-The detector adds seven devices and about 0.6 uA. The copy sits beside the core's vss link right
-under the rep line, so only live_n runs to the timer row, on a track of its own in the strip
-channel and a line down the left edge.
+The detector adds seven devices and about 0.7 uA (220.4 against 219.7 uA in the power bench at tt).
+The copy sits beside the core's vss link right under the rep line, so only live_n runs to the timer
+row, on a track of its own in the strip channel and a line down the left edge.
 
 Results
 -------
@@ -58,7 +58,8 @@ Results
 with sb_ref as its schematic (commit 26c0810), gives the figures below in us from 1.08 V. The
 tester's word and the code in setting 0 are what the bench's trim search found at 27 C and 1.2 V of
 each corner's process. CI runs setting 0 at ss_rbcs_27c, ss_1v08_m20c, ff_1v32_85c and ff_rtyp_27c
-only, and the other three corners were run here.
+only, and the other three corners were run here. The CI run of commit 6861451 gives the same
+figures for every case that it runs, and "Corner crossings" has the fifteen MOS and rppd pairs.
 
 .. list-table::
    :header-rows: 1
@@ -138,12 +139,17 @@ Still open
 ----------
 
 Setting 0 written at 1.3 us still fails at ff_1v32_85c, with the sinks outside 1% when the run
-ends 12.1 us after 1.08 V, which is also what the circuit before the fix gave. At that corner the
-reset word's current reaches the replica about 0.4 us after 1.08 V, so the timer is already running
-when the write comes. The write switches the range capacitor onto the running reference, whose
-drive node falls by about 0.26 V (the capacitor's floating plate sat near drive's voltage and is
-pulled to vss) and recovers over about 1.5 us, and the precharge ends before rep has settled. A
-tester's word of setting 0 to 3 is only chosen where rppd is at its low corner, and there the
-replica goes live after the write, so the tester's word passes written at every corner. A write
-that restarts the filter's start-up sequence belongs to the trim-write work (E3 in the design
-review), and the row stays in the open list until then.
+ends 12.1 us after 1.08 V, which is also what the schematic before the fix gave. ``make crossings``
+finds the same at ff MOS with bcs rppd, 27 C (5.12 us). We reran the drawn case with the filter's
+nodes recorded. At that corner the reference is already running when the write comes, 0.4 us after
+1.08 V. The write switches the range capacitor onto drive, whose floating plate sat near drive's
+voltage and is pulled to vss, so drive falls from 0.64 to 0.36 V and climbs back to its final
+0.45 V over about 1.5 us. The DAC, primed by the reset word, still delivers its current to the
+replica 0.1 us after the write, and rep overshoots by 80 mV, so the detector starts the first timer
+while the reference is still recovering. The precharge ends 0.9 us later with rep 52 mV low and
+still moving, and the bypass and the filter's pole leave the rest outside 1% to the end of the run.
+
+The tester's own word in settings 0 to 3 passes written at every corner and every pair of the
+crossings where the tester picks it (3.26 us at most, fs MOS with bcs rppd). A write that restarts
+the filter's start-up sequence belongs to the trim-write work (E3 in the design review), and the row
+stays in the open list until then.

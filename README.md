@@ -145,19 +145,23 @@ datasheet (doc/datasheet.rst) gives every row at every corner.
 
 The drawn blocks' two configurations end in SIGNOFF PASS, and the macro's in SIGNOFF OPEN, because
 the own row startup_word_setting0_written is missed at ff_1v32_85c and stands in the open list: there
-the write of setting 0 comes after the DAC's current has reached the replica, and it disturbs the
-running reference (see "Start-up at the low range settings" in doc/notes/). The drawn core and DAC
-pass DRC with zero errors and LVS, and our own script finds no LU.b or wide-line spacing violation on either (`make rules`). The
+the write of setting 0 switches the range capacitor onto the reference while it is already running,
+and the replica goes live before the reference has recovered (see "Start-up at the low range
+settings" in doc/notes/). The drawn core and DAC
+pass DRC with zero errors and LVS, and our own script finds no LU.b or wide-line spacing violation
+on either (`make rules`). The
 core's extracted wiring is 0.97 fF on each column and 603 fF on the gate line, of which 323 fF is the
 gate area of the sinks and the OTA's input pair that the extraction counts on the net. The sink's own
 devices add about 22 fF on each column, so the drain side is above the 10 fF budget of the plan, while
 the recovery row holds with 41 ns to spare. The supply moves every sink by at most 7.3% per volt, so
 10 mV of ripple moves every column by less than 0.08%, and the gate line's noise of 37 uV rms at worst
 is 0.027% of every column current, correlated, against 2.15 nA rms (0.043%) that each column's own
-sink adds on its own. `make crossings` on commit 9307dec, whose circuits and benches are those of the
-CI run, met the five trim rows at all fifteen MOS against rppd pairs, and every binding row of its
-benches at both crossings of supply and temperature, supply_rejection and line_noise among them (see
-"Corner crossings" in doc/). After the trim at 27 C the bank mean moves from about +6% at -20 C to
+sink adds on its own. `make crossings` on commit 88fbc62, whose circuits and benches are those of the
+CI run, met the five trim rows at all fifteen MOS against rppd pairs, started the tester's word held
+and written within 3.26 us at every pair, and met every binding row of its benches at both
+crossings of supply and temperature, supply_rejection and line_noise among them, while the open
+row startup_word_setting0_written misses at fast MOS and 85 C as it does in CI (see "Corner
+crossings" in doc/). After the trim at 27 C the bank mean moves from about +6% at -20 C to
 about -9% at 85 C (`make drift`, in the datasheet); no row bounds it.
 
 The open list, `signoff/pending`, which CI prints at the end of its run, holds six items: the
