@@ -198,7 +198,7 @@ make flow         # the kit's OpenROAD flow on the register, with its slack and 
 `.ci/run` builds the Python environment and the model, checks the generated DAC netlist against its
 script, draws both blocks, runs `make test` and `make rules`, and then `signoff run` on each
 configuration in `signoff/`. The drawn blocks' configurations (sb_core, sb_dac) take a few minutes and
-start beside the macro's with one core each at a low priority, while the macro's keeps every core. The log prints each
+start beside the macro's with one core each, while the macro's keeps every core. The log prints each
 configuration's wall time. One bench at one corner runs with, for example, `make bank
 CORNER=ss_1v08_m20c` (also `make supply`, `make linenoise` and `make startupword`, which runs the
 tester's word and setting 0 at that corner). Runs too long for CI are make
