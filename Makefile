@@ -85,7 +85,8 @@ bank match rout loop dacloop power supply linenoise: venv layout
 	$(SIM) $@ --corner $(CORNER)
 startup: venv layout
 	$(SIM) startup --corner $(CORNER)
-# the tester's word and range setting 0, each held and written during power-up (four runs)
+# the tester's word and range setting 0: two runs, each powering the part up with the word held and
+# with it written
 startupword: venv layout
 	$(SIM) startupword --corner $(CORNER)
 trim: venv layout
@@ -110,9 +111,9 @@ corerout: venv layout
 
 # Outside CI: the trim rows and the start-up with the tester's word at all fifteen MOS and rppd
 # corners (27 C, 1.2 V, three trim samples each), then each block's shortest bench where
-# temperature and supply cross. The runs share CROSS_JOBS
-# cores, one each, the trim searches first. Every printed line, misses included, lands in
-# build/crossings/crossings.log in the order of the list.
+# temperature and supply cross. The runs share CROSS_JOBS cores, one each, the trim searches first.
+# Every printed line, misses included, lands in build/crossings/crossings.log in the order of the
+# list.
 CROSS := PATH=$(abspath build/venv/bin):$$PATH signoff sim
 CROSS_JOBS ?= 8
 MOS_RPPD := $(foreach mos,tt ss ff sf fs,$(foreach res,typ bcs wcs,x_$(mos)_r$(res)))

@@ -34,13 +34,7 @@ xdut vdd 0 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 c
 + t0 t1 t2 t3 t4 t5 r0 r1 r2 screenbias
 
 * two pixel rows on each column, and the column wire
-.subckt pixel_column col rsa rsb fda fdb vpix
-xfollower_a vpix fda source_a 0 sg13_hv_nmos w=2u l=0.5u
-xselect_a source_a rsa col 0 sg13_hv_nmos w=2u l=0.5u
-xfollower_b vpix fdb source_b 0 sg13_hv_nmos w=2u l=0.5u
-xselect_b source_b rsb col 0 sg13_hv_nmos w=2u l=0.5u
-xwire col 0 cap_cmim w=25.8u l=25.8u
-.ends pixel_column
+.include benches/pixel_column.sp
 
 * floating-diffusion levels, found below
 vfda fda 0 2.0

@@ -35,15 +35,6 @@ WINDOW = 200e-9
 EDGE = 2e-9
 STEP_FALL, STEP_RISE, STEP_END = 0.0, 700e-9, 1300e-9
 
-# the bank bench's two pixel rows on each column, and the column wire
-PIXELS = """.subckt pixel_column col rsa rsb fda fdb vpix
-xfollower_a vpix fda source_a 0 sg13_hv_nmos w=2u l=0.5u
-xselect_a source_a rsa col 0 sg13_hv_nmos w=2u l=0.5u
-xfollower_b vpix fdb source_b 0 sg13_hv_nmos w=2u l=0.5u
-xselect_b source_b rsb col 0 sg13_hv_nmos w=2u l=0.5u
-xwire col 0 cap_cmim w=25.8u l=25.8u
-.ends pixel_column
-"""
 
 
 def times():
@@ -71,11 +62,11 @@ def macro(header, netlist, supply, pixel_supply, selects, fd_a, fd_b, pins, ramp
 .include {netlist}
 .include {ROOT}/cells/screenbias.spice
 .include {ROOT}/benches/bias_guess.sp
+.include {ROOT}/benches/pixel_column.sp
 vsup vdd 0 {supply:g}{f" pwl(0 0 {ramp:g} {supply:g})" if ramp else ""}
 vpixel vpix 0 {pixel_supply:g}
 {pins}
 xdut vdd 0 {ports} {' '.join(PINS)} screenbias
-{PIXELS}
 vfda fda 0 {fd_a}
 vfdb fdb 0 {fd_b}
 vsela sela 0 {selects[0]}

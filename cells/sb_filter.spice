@@ -91,7 +91,7 @@ xli_p live live_n vdd vdd sg13_lv_pmos w=1u l=0.5u
 xli_n live live_n vss vss sg13_lv_nmos w=1u l=0.5u
 
 * first timer, ends the precharge
-* 0.29 pF, so that the precharge ends about 1 us after the replica is live
+* 0.29 pF, so that the precharge ends 0.9 to 1.4 us after the replica is live
 xct1 hold1 vdd cap_cmim w=14u l=14u
 * enable, logic size
 xlg hold1 live t1src vss sg13_lv_nmos w=1u l=0.5u
